@@ -1,0 +1,228 @@
+"""Figures of the transmit front end from spectra and numbers.
+
+Drive: four 50 ohm baseband legs, each of open-circuit peak amplitude a;
+the I and Q sources together have the available power P_av = a^2/(100 ohm).
+Conversion gain = P_out(wanted line into the 50 ohm load) / P_av.
+RF = Re{(I + jQ) exp(j w_LO t)}: the wanted line is f_LO + f_BB and the
+counter-intermodulation (CIM3) f_LO - 3 f_BB; with Q negated both mirror
+about f_LO.
+"""
+
+import math
+
+import numpy as np
+
+from .spectrum import dbm, line
+
+
+class MeasureError(Exception):
+    """A figure that cannot be decided from its inputs."""
+
+
+class AboveFullScale(MeasureError):
+    """The target output needs a drive above full scale."""
+
+
+class NoConvergence(MeasureError):
+    """The drive search did not reach the target within its count."""
+
+
+def _finite(x, what):
+    x = float(x)
+    if not math.isfinite(x):
+        raise MeasureError("%s is %r" % (what, x))
+    return x
+
+
+def _db20(num, den, what):
+    num, den = abs(num), abs(den)
+    if not (math.isfinite(num) and math.isfinite(den)) or num <= 0 or den <= 0:
+        raise MeasureError("%s: amplitude ratio %r/%r has no dB value"
+                           % (what, num, den))
+    return 20 * math.log10(num / den)
+
+
+def p_av_dbm(a):
+    """Available baseband power in dBm for leg amplitude a (V peak)."""
+    a = _finite(a, "drive amplitude")
+    if a <= 0:
+        raise MeasureError("drive amplitude must be positive, is %r" % a)
+    return 10 * math.log10(a * a / 100.0 / 1e-3)
+
+
+def gain_db(vout_pk, a, r_load=50.0):
+    """Conversion gain in dB: wanted output power into r_load over P_av."""
+    return dbm(vout_pk, r_load) - p_av_dbm(a)
+
+
+def compression_db(g_ss_db, g_large_db):
+    """Gain compression g_ss - g_large in dB, signed: negative means the
+    gain grows with drive (class-AB expansion)."""
+    return _finite(g_ss_db, "small-signal gain") - _finite(g_large_db,
+                                                           "large-signal gain")
+
+
+def sideband(freqs, X, f_lo=914e6, f_bb=2e6):
+    """(wanted frequency, CIM3 frequency): the stronger of f_lo +- f_bb is
+    the wanted line; CIM3 lies three baseband steps on the other side."""
+    up = abs(line(freqs, X, f_lo + f_bb))
+    lo = abs(line(freqs, X, f_lo - f_bb))
+    if not (math.isfinite(up) and math.isfinite(lo)) or up == lo:
+        raise MeasureError("sideband undecided: |X(f_lo+f_bb)| = %r, "
+                           "|X(f_lo-f_bb)| = %r" % (up, lo))
+    if up > lo:
+        return f_lo + f_bb, f_lo - 3 * f_bb
+    return f_lo - f_bb, f_lo + 3 * f_bb
+
+
+def cim3_dbc(freqs, X, f_lo=914e6, f_bb=2e6):
+    """CIM3 relative to the wanted line: dict(wanted_hz, cim3_hz, cim3_dbc)."""
+    fw, fc = sideband(freqs, X, f_lo, f_bb)
+    return {"wanted_hz": fw, "cim3_hz": fc,
+            "cim3_dbc": _db20(line(freqs, X, fc), line(freqs, X, fw), "CIM3")}
+
+
+def lo_leak_dbc(freqs, X, f_lo=914e6, f_bb=2e6):
+    """LO leakage (line at f_lo) relative to the wanted line, dBc."""
+    fw, _ = sideband(freqs, X, f_lo, f_bb)
+    return _db20(line(freqs, X, f_lo), line(freqs, X, fw), "LO leakage")
+
+
+def _in(freqs, band):
+    return (freqs >= band[0] - 1.0) & (freqs <= band[1] + 1.0)
+
+
+def wanted_margin_db(freqs, X, f_wanted=916e6, band=(900e6, 932e6)):
+    """Wanted line in dB over the strongest other bin of the band
+    (band edges included)."""
+    freqs = np.asarray(freqs, dtype=float)
+    xw = line(freqs, X, f_wanted)
+    others = _in(freqs, band) & (np.abs(freqs - f_wanted) > 1.0)
+    if not np.any(others):
+        raise MeasureError("no other bin in the band %r" % (band,))
+    return _db20(xw, np.max(np.abs(np.asarray(X)[others])), "wanted margin")
+
+
+def largest_spur_dbc(freqs, X, f_lo=914e6, f_bb=2e6, band=(0.1e9, 5e9),
+                     n_max=15):
+    """Strongest bin of the band that is no product |m f_lo + n f_bb|
+    (m >= 0, |n| <= n_max), relative to the wanted line: (dBc, Hz)."""
+    freqs = np.asarray(freqs, dtype=float)
+    X = np.asarray(X)
+    fw, _ = sideband(freqs, X, f_lo, f_bb)
+    cand = _in(freqs, band)
+    m_top = int(band[1] // f_lo) + 2
+    for m in range(m_top + 1):
+        for n in range(-n_max, n_max + 1):
+            cand &= np.abs(freqs - abs(m * f_lo + n * f_bb)) > 1.0
+    if not np.any(cand):
+        raise MeasureError("no bin left in the band %r after removing the "
+                           "mixing products" % (band,))
+    idx = np.flatnonzero(cand)
+    k = idx[np.argmax(np.abs(X[idx]))]
+    return _db20(X[k], line(freqs, X, fw), "largest spur"), float(freqs[k])
+
+
+def worst(values, kind):
+    """(key, value) of the largest ('max') or smallest ('min') value of a
+    mapping name -> value or of a sequence (key = index). The first one
+    wins a tie. Empty or non-finite input raises."""
+    if kind not in ("max", "min"):
+        raise ValueError("kind must be 'max' or 'min', is %r" % (kind,))
+    items = list(values.items()) if hasattr(values, "items") \
+        else list(enumerate(values))
+    if not items:
+        raise MeasureError("no values to pick the worst of")
+    best = None
+    for key, v in items:
+        v = _finite(v, "value of %r" % (key,))
+        if best is None or (v > best[1] if kind == "max" else v < best[1]):
+            best = (key, v)
+    return best
+
+
+def find_drive(pout_of_a, target_dbm, a_start, tol_db=0.1, full_scale=0.2,
+               max_iter=8):
+    """Leg amplitude a with |P_out(a) - target| <= tol_db: secant steps on
+    P_out in dBm against 20 log10(a) (the first step assumes a slope of
+    1 dB/dB). pout_of_a is called at most max_iter times and never with
+    a > full_scale; returns (a, P_out in dBm)."""
+    target_dbm = _finite(target_dbm, "target power")
+    a = _finite(a_start, "start amplitude")
+    if a <= 0:
+        raise MeasureError("start amplitude must be positive, is %r" % a)
+    if a > full_scale:
+        raise AboveFullScale("start amplitude %.4g V is above full scale "
+                             "%.4g V" % (a, full_scale))
+    history = []
+    for _ in range(max_iter):
+        p = _finite(pout_of_a(a), "P_out(a = %.6g V)" % a)
+        history.append((a, p))
+        if abs(p - target_dbm) <= tol_db:
+            return a, p
+        x = 20 * math.log10(a)
+        slope = 1.0
+        if len(history) > 1:
+            a0, p0 = history[-2]
+            dx = x - 20 * math.log10(a0)
+            if dx != 0:
+                slope = max((p - p0) / dx, 0.05)
+        a_next = 10 ** ((x + (target_dbm - p) / slope) / 20)
+        if a_next > full_scale:
+            if a >= full_scale:
+                raise AboveFullScale(
+                    "target %.3f dBm needs more than full scale: P_out = "
+                    "%.3f dBm at a = %.4g V" % (target_dbm, p, full_scale))
+            a_next = full_scale
+        a = a_next
+    raise NoConvergence("P_out not within %.3g dB of %.3f dBm after %d "
+                        "simulations: %s" % (tol_db, target_dbm, max_iter,
+                        ", ".join("a=%.5g V: %.3f dBm" % h for h in history)))
+
+
+PAIRS = (("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"),
+         ("s", "b"))
+GROUND = ("0", "gnd")
+
+
+def stress(waves, devices):
+    """Worst terminal voltage per device kind.
+
+    waves: node name -> voltage array on one time base (ground '0' or
+    'gnd' may be left out); devices: (instance, kind 'lv'|'hv',
+    {'d','g','s','b' -> node}) items. Returns kind -> dict(v, instance,
+    pair): the max over time of |V_x - V_y| over the six terminal pairs."""
+    w = {str(k).lower(): np.asarray(v, dtype=float) for k, v in waves.items()}
+    lengths = {len(v) for v in w.values()}
+    if len(lengths) != 1 or 0 in lengths:
+        raise MeasureError("waves must be non-empty and of one length")
+    for k, v in w.items():
+        if not np.all(np.isfinite(v)):
+            raise MeasureError("wave of node %r holds non-finite values" % k)
+    zero = np.zeros(lengths.pop())
+
+    def wave(node):
+        node = str(node).lower()
+        if node in w:
+            return w[node]
+        if node in GROUND:
+            return zero
+        raise MeasureError("no wave for node %r" % node)
+
+    if not devices:
+        raise MeasureError("no devices to check")
+    out = {}
+    for dev in devices:
+        inst, kind, term = dev[0], dev[1], dev[2]
+        if kind not in ("lv", "hv"):
+            raise MeasureError("%s: kind must be 'lv' or 'hv', is %r"
+                               % (inst, kind))
+        for x, y in PAIRS:
+            try:
+                nx, ny = term[x], term[y]
+            except KeyError as e:
+                raise MeasureError("%s: terminal %s not given" % (inst, e))
+            v = float(np.max(np.abs(wave(nx) - wave(ny))))
+            if kind not in out or v > out[kind]["v"]:
+                out[kind] = {"v": v, "instance": inst, "pair": x + y}
+    return out

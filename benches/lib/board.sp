@@ -1,0 +1,95 @@
+* arbtx915 board harness: the off-chip parts and the package, one subcircuit that every
+* bench instantiates (architecture, section 4). Sources and the 50 ohm antenna load are the
+* benches'; everything between them and the chip's pads is here.
+*
+* Every inductor, bond wire included, is a lumped L with series R = 2*pi*916 MHz*L/30 (Q = 30 at
+* the carrier; Q rises above it, which makes the stability check harder). Pad capacitance is an
+* estimate (80 fF to ground) until the drawn core is extracted: the kit's bond-pad model is an
+* empty placeholder.
+*
+* Ports, source side: bb*_s and lo*_s are the 50 ohm sources' ends, vsup the board supply,
+* ant the antenna (50 ohm load) node. Chip side: the pads of the top cell arbtx915.
+* Board ground is node 0.
+
+* Off-chip inductors (design values; their reasons beside them).
+* L1 resonates ld1 (cascode drain, driver input through C1) at 916 MHz.
+.param l1_nh = 15
+* L2 resonates the driver's fold node ld2.
+.param l2_nh = 25
+* L3 shunt arm of the high-pass L match that lifts 50 ohm to about 180 ohm at lout.
+.param l3_nh = 18
+* Inductor series resistance for Q = 30 at 916 MHz, per nH.
+.param rq_per_nh = '2*3.14159265*916e6*1e-9/30'
+
+* Bond wire: 1 nH, Q = 30.
+.subckt arb_bondwire a b
+Lbw a m 1n
+Rbw m b {rq_per_nh}
+.ends arb_bondwire
+
+* Pad: 80 fF to board ground (estimate).
+.subckt arb_pad p
+Cpad p 0 80f
+.ends arb_pad
+
+* Off-chip inductor with Q = 30 at 916 MHz.
+.subckt arb_ind a b lnh=10
+Lx a m {lnh*1n}
+Rx m b {lnh*rq_per_nh}
+.ends arb_ind
+
+.subckt board bbip_s bbin_s bbqp_s bbqn_s loip_s loin_s loqp_s loqn_s vsup ant
++ bbip bbin bbqp bbqn loip loin loqp loqn vdd vss ld1 ld2 lout rfout ls1 ls2
+
+* Supply: board decoupling 100 nF with 0.1 ohm at the supply, two bond wires to the vdd pad.
+Cdec vsup ndec 100n
+Rdec ndec 0 0.1
+Xbwv1 vsup vdd arb_bondwire
+Xbwv2 vsup vdd arb_bondwire
+Xpvdd vdd arb_pad
+* Ground: four bond wires from the vss pad to board ground.
+Xbwg1 vss 0 arb_bondwire
+Xbwg2 vss 0 arb_bondwire
+Xbwg3 vss 0 arb_bondwire
+Xbwg4 vss 0 arb_bondwire
+Xpvss vss arb_pad
+
+* Baseband and LO inputs: bond wire and pad each.
+Xbw1 bbip_s bbip arb_bondwire
+Xbw2 bbin_s bbin arb_bondwire
+Xbw3 bbqp_s bbqp arb_bondwire
+Xbw4 bbqn_s bbqn arb_bondwire
+Xbw5 loip_s loip arb_bondwire
+Xbw6 loin_s loin arb_bondwire
+Xbw7 loqp_s loqp arb_bondwire
+Xbw8 loqn_s loqn arb_bondwire
+Xp1 bbip arb_pad
+Xp2 bbin arb_pad
+Xp3 bbqp arb_pad
+Xp4 bbqn arb_pad
+Xp5 loip arb_pad
+Xp6 loin arb_pad
+Xp7 loqp arb_pad
+Xp8 loqn arb_pad
+
+* ld1: pad, bond wire, L1 to the board supply.
+Xpld1 ld1 arb_pad
+Xbwl1 ld1 nl1 arb_bondwire
+XL1 nl1 vsup arb_ind lnh={l1_nh}
+* ld2 (fold node): pad, bond wire, L2 to the board supply.
+Xpld2 ld2 arb_pad
+Xbwl2 ld2 nl2 arb_bondwire
+XL2 nl2 vsup arb_ind lnh={l2_nh}
+* lout: pad, bond wire, L3 to board ground.
+Xplo lout arb_pad
+Xbwl3 lout nl3 arb_bondwire
+XL3 nl3 0 arb_ind lnh={l3_nh}
+* rfout: pad, bond wire to the antenna.
+Xprf rfout arb_pad
+Xbwrf rfout ant arb_bondwire
+* Degeneration: one pad and one bond wire (about 1 nH) each to board ground.
+Xpls1 ls1 arb_pad
+Xbwls1 ls1 0 arb_bondwire
+Xpls2 ls2 arb_pad
+Xbwls2 ls2 0 arb_bondwire
+.ends board

@@ -1,0 +1,18 @@
+* arbtx915: 902-928 MHz IEEE 802.15.4 transmit front end, top cell (architecture, section 2).
+* mixer_iq -> cascode -> (ld1, L1 off chip) -> driver -> (lout, rfout) ; bias feeds all.
+* Benches include this file and the board harness (benches/lib/board.sp).
+
+.subckt arbtx915 vdd vss bbip bbin bbqp bbqn loip loin loqp loqn ld1 ld2 lout rfout ls1 ls2
+Xmix bbip bbin bbqp bbqn loip loin loqp loqn vlob bbcm rf vss mixer_iq
+Xcas rf vb1 ld1 ls1 vdd vss cascode
+Xdrv ld1 vb3 vb4 ld2 ls2 lout rfout vdd vss driver
+Xbias vdd vss bbcm vb1 vb3 vb4 vlob bias
+* Estimated wire loads between blocks (schematic only): 20 fF a net.
+Cw_rf rf vss 20f
+Cw_ld1 ld1 vss 20f
+Cw_vb1 vb1 vss 20f
+Cw_vb3 vb3 vss 20f
+Cw_vb4 vb4 vss 20f
+Cw_vlob vlob vss 20f
+Cw_bbcm bbcm vss 20f
+.ends arbtx915

@@ -1,0 +1,147 @@
+"""Spectra, CIM3, LO leakage, gain and compression on signals of known
+closed-form content."""
+
+import numpy as np
+import pytest
+
+from arbtx915.measure import (cim3_dbc, compression_db, gain_db,
+                              lo_leak_dbc, p_av_dbm, sideband)
+from arbtx915.spectrum import SpectrumError, dbm, line, spectrum, window
+
+F_LO, F_BB = 914e6, 2e6
+
+
+def nonuniform_time(t_end=620e-9, seed=1):
+    """A time grid with steps of 2..8 ps in random order, as an ngspice
+    transient run leaves it."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(2e-12, 8e-12, int(t_end / 2e-12))
+    t = np.concatenate([[0.0], np.cumsum(steps)])
+    return t[t <= t_end]
+
+
+def cubic_tx(t, a, k, q_sign=1.0, gain=1.0, leak=0.0):
+    """I and Q tones of amplitude a through I' = I - k I^3 (same for Q),
+    upconverted as RF = I' cos(w_LO t) - Q' sin(w_LO t), times gain, plus
+    a leak*cos(w_LO t) LO line."""
+    i = a * np.cos(2 * np.pi * F_BB * t)
+    q = q_sign * a * np.sin(2 * np.pi * F_BB * t)
+    i, q = i - k * i ** 3, q - k * q ** 3
+    wt = 2 * np.pi * F_LO * t
+    return gain * (i * np.cos(wt) - q * np.sin(wt)) + leak * np.cos(wt)
+
+
+def test_dbm_and_available_power():
+    assert dbm(1.0) == pytest.approx(10.0, abs=1e-12)     # 10 mW
+    assert dbm(1.0, r=100.0) == pytest.approx(10 * np.log10(5), abs=1e-12)
+    assert p_av_dbm(0.2) == pytest.approx(10 * np.log10(0.4), abs=1e-12)
+    # 1 V peak into 50 ohm from a = 0.1 V: 10 mW over 0.1 mW
+    assert gain_db(1.0, 0.1) == pytest.approx(20.0, abs=1e-12)
+    with pytest.raises(SpectrumError):
+        dbm(0.0)
+    with pytest.raises(SpectrumError):
+        dbm(np.nan)
+
+
+def test_spectrum_of_known_tones_on_nonuniform_grid():
+    t = nonuniform_time()
+    v = 0.3 + 0.5 * np.cos(2 * np.pi * 916e6 * t + 0.7) \
+        - 0.02 * np.sin(2 * np.pi * 908e6 * t)
+    f, X = spectrum(t, v)
+    assert f[1] - f[0] == pytest.approx(2e6)
+    assert line(f, X, 0.0) == pytest.approx(0.3, abs=1e-6)
+    assert abs(line(f, X, 916e6)) == pytest.approx(0.5, rel=1e-5)
+    assert abs(line(f, X, 908e6)) == pytest.approx(0.02, rel=1e-4)
+    assert abs(line(f, X, 914e6)) < 1e-6
+    # the phase refers to the window start, t_end - 500 ns
+    t0 = t[-1] - 500e-9
+    want = 0.5 * np.exp(1j * (2 * np.pi * 916e6 * t0 + 0.7))
+    assert abs(line(f, X, 916e6) - want) < 1e-5
+
+
+def test_window_takes_the_last_500_ns():
+    t = nonuniform_time()
+    v = np.where(t > t[-1] - 500e-9, 1.0, 0.0) * np.cos(2 * np.pi * 10e6 * t)
+    tu, vu = window(t, v)
+    assert len(tu) == 20000 and tu[-1] - tu[0] == pytest.approx(
+        500e-9 - 25e-12)
+    assert tu[-1] < t[-1] and tu[0] == pytest.approx(t[-1] - 500e-9)
+
+
+def test_short_record_fails():
+    t = np.linspace(0, 400e-9, 4001)
+    with pytest.raises(SpectrumError, match="shorter"):
+        spectrum(t, np.sin(t))
+
+
+def test_off_bin_frequency_fails():
+    t = np.linspace(0, 600e-9, 60001)
+    f, X = spectrum(t, np.cos(2 * np.pi * 916e6 * t))
+    with pytest.raises(SpectrumError, match="not on a bin"):
+        line(f, X, 915e6)
+    with pytest.raises(SpectrumError, match="not on a bin"):
+        line(f, X, 30e9)
+
+
+@pytest.mark.parametrize("k", [3.3333, 0.5, -2.0])    # k < 0: expansion
+def test_cubic_term_gives_closed_form_compression_and_cim3(k):
+    t = nonuniform_time()
+    a_ss, a = 0.002, 0.2
+    g = 3.0
+    results = {}
+    for amp in (a_ss, a):
+        f, X = spectrum(t, cubic_tx(t, amp, k, gain=g, leak=0.01))
+        results[amp] = (f, X)
+    f, X = results[a]
+    # fundamental a (1 - 3 k a^2 / 4); third harmonic of I and Q k a^3/4
+    fund = a * (1 - 3 * k * a * a / 4)
+    c = cim3_dbc(f, X)
+    assert c["wanted_hz"] == 916e6 and c["cim3_hz"] == 908e6
+    want_cim3 = 20 * np.log10(abs(k) * a ** 3 / 4 / fund)
+    assert c["cim3_dbc"] == pytest.approx(want_cim3, abs=0.01)
+    assert lo_leak_dbc(f, X) == pytest.approx(
+        20 * np.log10(0.01 / (g * fund)), abs=0.01)
+    g_large = gain_db(line(f, X, 916e6), a)
+    g_ss = gain_db(line(*results[a_ss], 916e6), a_ss)
+    # gain: (g * fund)^2 / 100 ohm over a^2 / 100 ohm
+    assert g_large == pytest.approx(20 * np.log10(g * fund / a), abs=0.01)
+    want_comp = 20 * np.log10((1 - 3 * k * a_ss ** 2 / 4)
+                              / (1 - 3 * k * a * a / 4))
+    assert abs(want_comp) > 0.02 and np.sign(want_comp) == np.sign(k)
+    assert compression_db(g_ss, g_large) == pytest.approx(want_comp,
+                                                          abs=0.01)
+
+
+def test_negated_q_moves_cim3_to_920_mhz():
+    t = nonuniform_time()
+    k, a = 3.3333, 0.2
+    f, X = spectrum(t, cubic_tx(t, a, k))
+    fn, Xn = spectrum(t, cubic_tx(t, a, k, q_sign=-1.0))
+    assert sideband(fn, Xn) == (912e6, 920e6)
+    c, cn = cim3_dbc(f, X), cim3_dbc(fn, Xn)
+    assert cn["wanted_hz"] == 912e6 and cn["cim3_hz"] == 920e6
+    want = 20 * np.log10(k * a ** 3 / 4 / (a * (1 - 3 * k * a * a / 4)))
+    assert cn["cim3_dbc"] == pytest.approx(want, abs=0.01)
+    assert cn["cim3_dbc"] == pytest.approx(c["cim3_dbc"], abs=1e-4)
+    # the 908 MHz bin is empty in the mirrored case
+    assert abs(line(fn, Xn, 908e6)) < 1e-5 * abs(line(fn, Xn, 920e6))
+
+
+def test_equal_sidebands_are_undecided():
+    t = np.linspace(0, 600e-9, 60001)
+    v = np.cos(2 * np.pi * 916e6 * t) + np.cos(2 * np.pi * 912e6 * t)
+    f, X = spectrum(t, v)
+    X[np.argmin(np.abs(f - 912e6))] = X[np.argmin(np.abs(f - 916e6))]
+    with pytest.raises(Exception, match="undecided"):
+        cim3_dbc(f, X)
+
+
+@pytest.mark.parametrize("g_ss,g_large,want", [
+    (10.0, 10.7, -0.7), (10.0, 9.2, 0.8), (9.2, 10.0, -0.8)])
+def test_compression_is_signed(g_ss, g_large, want):
+    assert compression_db(g_ss, g_large) == pytest.approx(want, abs=1e-12)
+
+
+def test_compression_of_nan_fails():
+    with pytest.raises(Exception):
+        compression_db(10.0, float("nan"))
