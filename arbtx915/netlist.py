@@ -102,9 +102,12 @@ def parse(text, title=False):
     return subckts, top, glob
 
 
-def flatten_text(lib_texts, deck_text):
+def flatten_text(lib_texts, deck_text, others=()):
     """Leaf devices of a deck (first line a title) whose subcircuits are
-    defined in the deck or in lib_texts."""
+    defined in the deck or in lib_texts. Instances of the subcircuits named
+    in others (the kit's resistors and capacitors) are no MOS and are
+    passed over; any other undefined subcircuit raises."""
+    others = {o.lower() for o in others}
     subckts, glob = {}, {"0", "gnd"}
     for text, title in [(t, False) for t in lib_texts] + [(deck_text, True)]:
         s, top, g = parse(text, title)
@@ -127,6 +130,8 @@ def flatten_text(lib_texts, deck_text):
                 devices.append(Device(full, LEAVES[sub],
                                       dict(zip(TERMINALS, mapped)), sub))
                 continue
+            if sub in others:
+                continue
             if sub not in subckts:
                 raise NetlistError("%s: subckt %s is not defined"
                                    % (full, sub))
@@ -145,13 +150,14 @@ def flatten_text(lib_texts, deck_text):
     return devices
 
 
-def flatten(lib_paths, deck_path):
+def flatten(lib_paths, deck_path, others=()):
     """Leaf devices of the bench deck deck_path, its subcircuits defined
-    in it or in the files lib_paths (.include lines are not followed)."""
+    in it or in the files lib_paths (.include lines are not followed);
+    others as in flatten_text."""
     def read(p):
         try:
             with open(p) as f:
                 return f.read()
         except OSError as e:
             raise NetlistError("cannot read %s: %s" % (p, e))
-    return flatten_text([read(p) for p in lib_paths], read(deck_path))
+    return flatten_text([read(p) for p in lib_paths], read(deck_path), others)

@@ -43,3 +43,6 @@ Xdut vdd vss bbip bbin bbqp bbqn loip loin loqp loqn ld1 ld2 lout rfout ls1 ls2 
 
 * Antenna: 50 ohm.
 Rant ant 0 50
+
+* The drive, recorded as a node so that each run's raw file carries it.
+Vrec_a arec 0 {a_leg}

@@ -1,0 +1,251 @@
+"""Command benches of the front end: comp, cim3, lo and stress.
+
+Run as ``python3 -m arbtx915.benches BENCH`` from the project's root. Each writes its own
+ngspice decks around the sign-off run's models ($SIGNOFF_HEADER) and cells ($SIGNOFF_NETLIST),
+with the top cell, the board harness and the bench circuit from benches/lib, runs them in
+$SIGNOFF_DIR (one folder a run, one ngspice thread), and prints its figures as
+``name = number``. A failed simulation, a missing vector or a drive above full scale ends the
+bench with a non-zero exit and a message on stderr.
+"""
+
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+from . import measure, netlist, ngrun, rawfile, spectrum
+
+F_LO = 914e6
+F_BB = 2e6
+F_WANTED = F_LO + F_BB
+# Transient: 300 ns of settling and a coherent 500 ns window (architecture, section 6), with
+# a 10 ps step ceiling (about 110 points a carrier cycle).
+T_STOP = 800e-9
+T_STEP = 10e-12
+OPTIONS = ".options method=gear reltol=1e-4"
+# Full scale of the baseband: 0.2 V a leg (architecture, section 2); no bench drives above it.
+FULL_SCALE = 0.2
+
+
+class BenchError(Exception):
+    """A bench that cannot give its figure."""
+
+
+def _env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise BenchError("%s is not set: run under the sign-off tool" % name)
+    return v
+
+
+def _say(name, value):
+    value = float(value)
+    if not math.isfinite(value):
+        raise BenchError("%s is not finite" % name)
+    print("%s = %.6g" % (name, value), flush=True)
+
+
+def _note(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def drive_params(root="."):
+    """The drive levels of benches/lib/drive.sp (a_0dbm, a_ss, a_full), in volts."""
+    path = os.path.join(root, "benches", "lib", "drive.sp")
+    vals = {}
+    with open(path) as f:
+        for line in f:
+            m = re.match(r"\s*\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+            if m:
+                vals[m.group(1).lower()] = float(m.group(2))
+    for k in ("a_0dbm", "a_ss", "a_full"):
+        if k not in vals:
+            raise BenchError("%s has no .param %s" % (path, k))
+    if vals["a_full"] != FULL_SCALE:
+        raise BenchError("%s gives full scale %.4g V, not the specification's %.3g V"
+                         % (path, vals["a_full"], FULL_SCALE))
+    return vals
+
+
+def frontend_deck(title, a_leg, saves, control, t_on="0", v_start="{vdd}", t_ramp="1n"):
+    """A deck of the whole front end from benches/lib/frontend.sp."""
+    root = os.getcwd()
+    return "\n".join([
+        "arbtx915 %s" % title,
+        ".include %s" % _env("SIGNOFF_HEADER"),
+        ".include %s" % _env("SIGNOFF_NETLIST"),
+        ".include %s/cells/arbtx915.sp" % root,
+        ".include %s/benches/lib/board.sp" % root,
+        ".param a_leg = %.9g" % a_leg,
+        ".param lo_amp = 0.35",
+        ".param t_on = %s" % t_on,
+        ".param v_start = %s" % v_start,
+        ".param t_ramp = %s" % t_ramp,
+        ".include %s/benches/lib/frontend.sp" % root,
+        OPTIONS,
+        ".save %s" % " ".join(saves),
+        ".control",
+        "set filetype=binary",
+        control,
+        ".endc",
+        ".end", ""])
+
+
+def transient(name, a_leg, nodes, folder=None):
+    """One front-end transient from the operating point at leg amplitude a_leg; returns
+    node -> (freqs, spectrum) of the last 500 ns and the raw vectors."""
+    if a_leg > FULL_SCALE * (1 + 1e-9):
+        raise measure.AboveFullScale("a = %.4g V a leg is above full scale %.3g V"
+                                     % (a_leg, FULL_SCALE))
+    folder = folder or _env("SIGNOFF_DIR")
+    raw = name + ".raw"
+    deck = frontend_deck(name, a_leg, nodes,
+                         "tran %g %g 0 %g\nwrite %s %s" % (T_STEP, T_STOP, T_STEP, raw,
+                                                          " ".join(nodes)))
+    ngrun.run(deck, folder, name, expect=[raw])
+    vec = rawfile.read_vectors(os.path.join(folder, raw), ["time"] + nodes)
+    spec = {n: spectrum.spectrum(vec["time"], vec[n]) for n in nodes}
+    return spec, vec
+
+
+def _line(spec, node, f):
+    fr, X = spec[node]
+    return abs(spectrum.line(fr, X, f))
+
+
+def comp():
+    """Compression at the drive for pout_lin_dbm of linear output (design review R5, R7, R10)."""
+    d = drive_params()
+    target = float(_env("SIGNOFF_POUT_LIN_DBM"))
+    nodes = ["v(ant)", "v(xdut.xcas.d1)", "v(ls1)"]
+    ss, _ = transient("comp_ss", d["a_ss"], nodes[:1])
+    g_ss = measure.gain_db(_line(ss, "v(ant)", F_WANTED), d["a_ss"])
+    # Linear output P_lin = G_ss + P_av, so the drive is P_av = P_lin - G_ss.
+    p_av = target - g_ss
+    a = math.sqrt(100.0 * 1e-3 * 10 ** (p_av / 10))
+    _note("comp: G_ss %.3f dB; +%.2f dBm linear needs P_av %.2f dBm, a = %.4g V a leg"
+          % (g_ss, target, p_av, a))
+    if a > FULL_SCALE:
+        raise measure.AboveFullScale("comp: the drive for %.2f dBm linear is %.4g V a leg, "
+                                     "above full scale %.3g V" % (target, a, FULL_SCALE))
+    big, vec = transient("comp_large", a, nodes)
+    v_out = _line(big, "v(ant)", F_WANTED)
+    g_large = measure.gain_db(v_out, a)
+    _say("gain_ss_db", g_ss)
+    _say("gain_large_db", g_large)
+    _say("compression_db", measure.compression_db(g_ss, g_large))
+    _say("pout_large_dbm", spectrum.dbm(v_out))
+    fr, X = big["v(ant)"]
+    spur, f_spur = measure.largest_spur_dbc(fr, X, F_LO, F_BB)
+    _note("comp: largest spur %.1f dBc at %.1f MHz" % (spur, f_spur / 1e6))
+    _say("spur_dbc", spur)
+    t = vec["time"]
+    win = t >= t[-1] - 500e-9
+    vds1 = (vec["v(xdut.xcas.d1)"] - vec["v(ls1)"])[win]
+    _say("m1_vds_min_v", float(np.min(vds1)))
+
+
+def cim3():
+    """CIM3 at 0 dBm +- 0.1 dB output, found by a drive search (design review R6, R9)."""
+    d = drive_params()
+    nodes = ["v(ant)", "v(xdut.rf)", "v(xdut.xdrv.g3)"]
+    runs = {}
+
+    def pout(a):
+        k = len(runs)
+        spec, _ = transient("cim3_%d" % k, a, nodes)
+        runs[a] = spec
+        p = spectrum.dbm(_line(spec, "v(ant)", F_WANTED))
+        _note("cim3: a = %.5g V a leg gives %.3f dBm" % (a, p))
+        return p
+
+    a, p = measure.find_drive(pout, 0.0, d["a_0dbm"], tol_db=0.1, full_scale=FULL_SCALE,
+                              max_iter=4)
+    spec = runs[a]
+    fr, X = spec["v(ant)"]
+    c = measure.cim3_dbc(fr, X, F_LO, F_BB)
+    _note("cim3: wanted line at %.0f MHz, CIM3 at %.0f MHz"
+          % (c["wanted_hz"] / 1e6, c["cim3_hz"] / 1e6))
+    _say("cim3_dbc", c["cim3_dbc"])
+    _say("cim3_hz", c["cim3_hz"])
+    _say("pout_dbm", p)
+    _say("drive_a_v", a)
+    for node, name in (("v(xdut.rf)", "rf"), ("v(xdut.xdrv.g3)", "g3")):
+        w = _line(spec, node, F_WANTED)
+        # The 3 LO - BB line (2740 MHz) at the mixer output and at M3's gate, over the wanted
+        # line at the same node (design review R6).
+        _say("line2740_%s_dbc" % name, 20 * np.log10(_line(spec, node, 3 * F_LO - F_BB) / w))
+
+
+def lo():
+    """LO leakage at the typical 0 dBm drive, one mismatch sample a run."""
+    d = drive_params()
+    spec, _ = transient("lo", d["a_0dbm"], ["v(ant)"])
+    fr, X = spec["v(ant)"]
+    _say("lo_leak_dbc", measure.lo_leak_dbc(fr, X, F_LO, F_BB))
+    _say("pout_dbm", spectrum.dbm(_line(spec, "v(ant)", F_WANTED)))
+
+
+def stress():
+    """Greatest voltage between any two terminals of each MOS, from power-up through
+    full-scale drive (design review R8)."""
+    d = drive_params()
+    root = os.getcwd()
+    folder = _env("SIGNOFF_DIR")
+    top = os.path.join(folder, "stress_top.sp")
+    # The bench's own instance lines, for the flattener: the chip and its harness.
+    with open(top, "w") as f:
+        f.write("stress top\nXdut vdd vss bbip bbin bbqp bbqn loip loin loqp loqn ld1 ld2 "
+                "lout rfout ls1 ls2 arbtx915\n.end\n")
+    devices = netlist.flatten([_env("SIGNOFF_NETLIST"), os.path.join(root, "cells",
+                                                                     "arbtx915.sp")], top,
+                              others=KIT_PASSIVES)
+    if not devices:
+        raise BenchError("stress: no MOS device found in the netlist")
+    nodes = sorted({n for dev in devices for n in dev.nodes.values()} - {"0", "gnd"})
+    saves = ["v(%s)" % n for n in nodes]
+    raw = "stress.raw"
+    # Power-up ramp of 200 ns, bias settled by 700 ns, then full-scale baseband and the LO.
+    deck = frontend_deck("stress", d["a_full"], saves,
+                         "tran %g 1500n 0 %g\nwrite %s %s" % (T_STEP, T_STEP, raw,
+                                                             " ".join(saves)),
+                         t_on="700n", v_start="0", t_ramp="200n")
+    ngrun.run(deck, folder, "stress", expect=[raw])
+    vec = rawfile.read_vectors(os.path.join(folder, raw), saves)
+    waves = {n: vec["v(%s)" % n] for n in nodes}
+    worst = measure.stress(waves, [(dv.name, dv.kind, dv.nodes) for dv in devices])
+    for kind in ("lv", "hv"):
+        if kind not in worst:
+            raise BenchError("stress: no sg13_%s device found" % kind)
+        w = worst[kind]
+        _note("stress: worst sg13_%s device %s, pair %s, %.3f V"
+              % (kind, w["instance"], "-".join(w["pair"]), w["v"]))
+        print("stress worst %s device: %s pair %s" % (kind, w["instance"], "-".join(w["pair"])))
+        _say("%s_max_v" % kind, w["v"])
+    for n in ("vdd", "vss"):
+        if n not in waves:
+            raise BenchError("stress: the on-chip %s node was not saved" % n)
+    _say("vdd_vss_peak_v", float(np.max(waves["vdd"] - waves["vss"])))
+
+
+# The kit's resistors and capacitors: instances the stress flattener passes over.
+KIT_PASSIVES = ("cap_cmim", "cap_rfcmim", "rppd", "rhigh", "rsil")
+
+BENCHES = {"comp": comp, "cim3": cim3, "lo": lo, "stress": stress}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        raise SystemExit("usage: python3 -m arbtx915.benches {%s}" % "|".join(sorted(BENCHES)))
+    try:
+        BENCHES[argv[1]]()
+    except (BenchError, measure.MeasureError, ngrun.SimulationError, rawfile.RawFileError,
+            netlist.NetlistError, spectrum.SpectrumError, OSError) as e:
+        print("%s: %s" % (argv[1], e), file=sys.stderr)
+        raise SystemExit(1)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

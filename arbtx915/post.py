@@ -1,0 +1,116 @@
+"""Figures of the plain-deck benches, read from the files each deck writes.
+
+Run as ``python3 -m arbtx915.post BENCH`` after the deck, in the project's root, with
+SIGNOFF_DIR naming the run's folder. Figures go to stdout as ``name = number``; every other
+line goes to stderr. Any missing file, vector or event raises, and the exit is non-zero.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from . import measure, netlist, rawfile, sparams, spectrum
+
+F_LO = 914e6
+F_BB = 2e6
+
+
+def _dir():
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d or not os.path.isdir(d):
+        raise SystemExit("post: SIGNOFF_DIR is not set to a folder")
+    return d
+
+
+def _say(name, value):
+    value = float(value)
+    if not np.isfinite(value):
+        raise SystemExit("post: %s is not finite" % name)
+    print("%s = %.6g" % (name, value))
+
+
+def _note(text):
+    print(text, file=sys.stderr)
+
+
+def _param(name):
+    """A deck parameter that the deck echoed into params.txt as 'name value'."""
+    path = os.path.join(_dir(), "params.txt")
+    with open(path) as f:
+        for line in f:
+            w = line.split()
+            if len(w) == 2 and w[0] == name:
+                return float(w[1])
+    raise SystemExit("post: %s not in %s" % (name, path))
+
+
+def _spectrum(raw, node):
+    v = rawfile.read_vectors(raw, ["time", node])
+    return spectrum.spectrum(v["time"], v[node])
+
+
+def sp():
+    """S22 over 902-928 MHz, least K and greatest |Delta| over 0.1-5 GHz, worst of the
+    driver alone and both stages (the output port is the same antenna port)."""
+    figs = {}
+    for name in ("driver", "chain"):
+        figs[name] = sparams.figures(os.path.join(_dir(), name + ".s2p"))
+        for k, v in figs[name].items():
+            _note("%s: %s %.4g" % (name, k, v))
+    _say("s22_max_db", measure.worst({n: f["s22_max_db"] for n, f in figs.items()}, "max")[1])
+    _say("k_min", measure.worst({n: f["k_min"] for n, f in figs.items()}, "min")[1])
+    _say("delta_max", measure.worst({n: f["delta_max"] for n, f in figs.items()}, "max")[1])
+
+
+def _drive(raw):
+    """The leg amplitude a that the deck recorded as the node arec."""
+    a = rawfile.read_vectors(raw, ["arec"])["arec"]
+    if not np.allclose(a, a[0]) or a[0] <= 0:
+        raise SystemExit("post: the recorded drive in %s is not one positive value" % raw)
+    return float(a[0])
+
+
+def fn():
+    """Wanted-line margin over 900-932 MHz at the antenna, from power-up."""
+    raw = os.path.join(_dir(), "fn.raw")
+    a = _drive(raw)
+    f, X = _spectrum(raw, "v(ant)")
+    w = spectrum.dbm(abs(spectrum.line(f, X, 916e6)))
+    _say("wanted_margin_db", measure.wanted_margin_db(f, X))
+    _say("pout_dbm", w)
+    _say("gain_at_drive_db", measure.gain_db(abs(spectrum.line(f, X, 916e6)), a))
+    c = measure.cim3_dbc(f, X, F_LO, F_BB)
+    _note("fn: wanted line at %.0f MHz, CIM3 at %.0f MHz" % (c["wanted_hz"] / 1e6,
+                                                            c["cim3_hz"] / 1e6))
+    _say("cim3_dbc", c["cim3_dbc"])
+    _say("lo_leak_dbc", measure.lo_leak_dbc(f, X, F_LO, F_BB))
+    _say("image_dbc", spectrum.dbm(abs(spectrum.line(f, X, 912e6))) - w)
+
+
+def gain():
+    """Small-signal conversion gain and the per-stage lines (design review R1)."""
+    raw = os.path.join(_dir(), "gain.raw")
+    a = _drive(raw)
+    amp = {}
+    for node in ("v(ant)", "v(xdut.rf)", "v(ld1)", "v(xdut.xdrv.g3)", "v(lout)"):
+        f, X = _spectrum(raw, node)
+        amp[node] = abs(spectrum.line(f, X, 916e6))
+    _say("gain_db", measure.gain_db(amp["v(ant)"], a))
+    _say("mixer_vrf_over_a", amp["v(xdut.rf)"] / a)
+    _say("cascode_gain_db", 20 * np.log10(amp["v(ld1)"] / amp["v(xdut.rf)"]))
+    _say("driver_gain_db", 20 * np.log10(amp["v(ant)"] / amp["v(ld1)"]))
+    _say("interstage_ld1_to_g3_db", 20 * np.log10(amp["v(xdut.xdrv.g3)"] / amp["v(ld1)"]))
+
+
+BENCHES = {"sp": sp, "fn": fn, "gain": gain}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        raise SystemExit("usage: python3 -m arbtx915.post {%s}" % "|".join(sorted(BENCHES)))
+    BENCHES[argv[1]]()
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,21 @@
+arbtx915 gain: small-signal conversion gain at 916 MHz
+* From the operating point, baseband at P_av = -30 dBm (10 mV a leg) and the LO; 300 ns settle and
+* a coherent 500 ns window. The post-run measurement prints gain_db (916 MHz into 50 ohm over the
+* available power of the four baseband legs) and the per-stage figures of design review R1:
+* the mixer's v_rf/a, the cascode's gain rf -> ld1, the driver's ld1 -> antenna.
+.include cells/arbtx915.sp
+.include benches/lib/board.sp
+.include benches/lib/drive.sp
+.param a_leg = {a_ss}
+.param lo_amp = 0.35
+.param t_on = 0
+.param v_start = {vdd}
+.param t_ramp = 1n
+.include benches/lib/frontend.sp
+.save v(ant) v(arec) v(xdut.rf) v(ld1) v(xdut.xdrv.g3) v(lout)
+.control
+set filetype=binary
+tran 10p 800n 0 10p
+write gain.raw v(ant) v(arec) v(xdut.rf) v(ld1) v(xdut.xdrv.g3) v(lout)
+.endc
+.end

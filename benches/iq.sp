@@ -1,0 +1,21 @@
+arbtx915 iq: quiescent supply current, LO running, no baseband
+* From the operating point, the LO on and the baseband at its 0.3 V DC; the supply current is
+* averaged over 200-400 ns, after the bias feeds (tau <= 80 ns) have settled. Taken from a
+* transient: a failed operating point would otherwise pass unseen (class-AB stages rectify the
+* LO feed-through, which a DC solution would not show).
+.include cells/arbtx915.sp
+.include benches/lib/board.sp
+.param a_leg = 0
+.param lo_amp = 0.35
+.param t_on = 0
+.param v_start = {vdd}
+.param t_ramp = 1n
+.include benches/lib/frontend.sp
+.save i(vsup)
+.control
+tran 10p 400n 0 20p
+meas tran isup_avg_a avg i(vsup) from=200n to=400n
+let idd_ma = -1000*isup_avg_a
+echo "idd_ma = $&idd_ma"
+.endc
+.end
