@@ -1,5 +1,5 @@
 * arbtx915 sp bench: driver alone and both stages, two-port S-parameters
-* arbtx915 sp bench: S-parameters of the driver alone and of both stages (cascode + driver)
+* S-parameters of the driver alone and of both stages (cascode + driver)
 * (architecture, section 6). Two two-ports, written as Touchstone into the run folder:
 *   chain.s2p   port 1 at the cascode's input rf, port 2 at the antenna node
 *   driver.s2p  port 1 at the driver's input ld1 (cascode output and L1 present, the cascode's

@@ -15,6 +15,7 @@
 * core NMOS with its copies, whose off state holds pg near vdd and the drains of the copies
 * anywhere up to vdd. At fast_hot the largest voltage across an sg13_lv device here is 0.96 V.
 * Currents at typical: core 2 x 10.5 uA, vb1 32 uA, vb3 21 uA, vb4 24 uA, vlob 42 uA: 0.14 mA.
+* Stage idle currents at typical: M1 1.55 mA, M3 1.55 mA, M4 1.25 mA; the chip 4.5 mA.
 
 .subckt bias vdd vss bbcm vb1 vb3 vb4 vlob
 * ---- Core. l = 1 um for output resistance and matching.
@@ -42,12 +43,13 @@ XMPU sn vss vdd vdd sg13_hv_pmos w=0.3u l=20u
 XMPD sn ng vss vss sg13_hv_nmos w=4u l=1u
 XMNS pg sn vss vss sg13_hv_nmos w=1u l=0.45u
 
-* ---- vb1: M1 (sg13_lv_nmos w 160 um = 16 x 10 um, l 0.13 um) idles at 1.2 mA.
+* ---- vb1: M1 (sg13_lv_nmos w 160 um = 16 x 10 um, l 0.13 um) idles at 1.55 mA.
 * MPB1 (three times MP2) gives 32 uA.
 XMPB1 vb1 pg vdd vdd sg13_lv_pmos w=12u l=1u ng=3
-* Replica of M1: one 5.35 um finger, l 0.13 um. M1 / replica = 38 at typical (30 by width; the
-* narrower finger carries less current per um). This line sets M1's idle current.
-XMR1 xr1 vb1 vss vss sg13_lv_nmos w=5.35u l=0.13u
+* Replica of M1: one 4.3 um finger, l 0.13 um. M1 / replica = 48 at typical (37 by width; the
+* narrower finger carries less current per um). This line sets M1's idle current: 1.55 mA,
+* 0.35 mA over the plan's 1.2 mA, bought for 1 dB of gain at slow_cold (quiescent 4.5 mA of 5).
+XMR1 xr1 vb1 vss vss sg13_lv_nmos w=4.3u l=0.13u
 * Replica of the cascode M2 (sg13_hv w 300 um at 4 uA/um, gate at vdd): 8 um at the same
 * 4 uA/um, so the replica's drain sits at M1's drain voltage (DIBL at l 0.13 um moves the current
 * 18 % per 0.2 V of V_DS) and the ratio holds as M2's V_GS moves over the corners.
@@ -55,22 +57,23 @@ XMR2 vb1 vdd xr1 vss sg13_hv_nmos w=8u l=0.45u
 * 2 pF: 87 ohm at 916 MHz against the 3.6 kohm gate feed, an AC ground for M1's RF at its gate.
 XCB1 vb1 vss cap_cmim w=36u l=36u
 
-* ---- vb3: M3 (sg13_hv_nmos w 600 um = 60 x 10 um, l 0.45 um) idles at 1.3 mA.
+* ---- vb3: M3 (sg13_hv_nmos w 600 um = 60 x 10 um, l 0.45 um) idles at 1.55 mA.
 * MPB3 (twice MP2) gives 21 uA.
 XMPB3 vb3 pg vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-* Replica of M3: one 11 um finger. M3 / replica = 63 at typical (55 by width; M3's drain at vdd
-* adds the rest through DIBL). This line sets M3's idle current.
-XMR3 vb3 vb3 vss vss sg13_hv_nmos w=11u l=0.45u
+* Replica of M3: one 9.1 um finger. M3 / replica = 74 at typical (66 by width; M3's drain at
+* vdd adds the rest through DIBL). This line sets M3's idle current: 1.55 mA (plan 1.3 mA;
+* the extra 0.25 mA buys about 0.6 dB of gain at every corner).
+XMR3 vb3 vb3 vss vss sg13_hv_nmos w=9.1u l=0.45u
 * 2 pF: an AC ground for the RF leaking back through the 12 kohm gate feed.
 XCB3 vb3 vss cap_cmim w=36u l=36u
 
-* ---- vb4: M4 (sg13_hv_pmos w 300 um = 30 x 10 um, l 0.4 um, source at ld2 = vdd) idles at 1.2 mA.
+* ---- vb4: M4 (sg13_hv_pmos w 1200 um = 120 x 10 um, l 0.4 um, source at ld2 = vdd) idles at 1.25 mA.
 * MNB4 (2.5 times MN1) sinks 24 uA; at slow_cold vb4 sits 0.13 V above vss, at the edge of
 * MNB4's saturation voltage (0.13 V): M4 there is 0.6 of its typical current, M3 0.64.
 XMNB4 vb4 ng vss vss sg13_hv_nmos w=20u l=1u ng=4
-* Replica of M4: one 5.5 um finger from vdd. M4 / replica = 50 at typical. This line sets M4's
-* idle current. vb4's decoupling (10 pF to vdd) is in the driver.
-XMR4 vb4 vb4 vdd vdd sg13_hv_pmos w=5.5u l=0.4u
+* Replica of M4 (1200 um, 120 x 10 um): four 5.5 um fingers from vdd, 1:55 by width. This line
+* sets M4's idle current (1.25 mA at typical). vb4's decoupling (10 pF to vdd) is in the driver.
+XMR4 vb4 vb4 vdd vdd sg13_hv_pmos w=22u l=0.4u ng=4
 
 * ---- vlob: switch gates just above threshold. The switches are sg13_lv_nmos w 48 um (6 x 8 um),
 * l 0.13 um; their gates are fed from vlob through 10 kohm each, AC-coupled by 4 pF.

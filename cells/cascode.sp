@@ -1,5 +1,5 @@
 * cascode: inductively degenerated cascode common-source stage, class-AB at low V_GS
-* (architecture, section 3). M1 (sg13_lv) runs near weak inversion at 1.2 mA idle; its
+* (architecture, section 3). M1 (sg13_lv) runs near weak inversion at 1.55 mA idle; its
 * gate-source MIM Cex1 swamps the bias-dependent Cgs of M1, so the input capacitance, and the
 * mixer's load, stay put as the class-AB gate swings. M2 (sg13_hv) has its gate at vdd and is wide
 * so that its V_GS leaves M1 headroom at slow_cold. The drain ld1 goes off chip to L1, which
@@ -9,14 +9,16 @@
 * Input coupling: 10 pF (82 x 82 um MIM) against the 1.3 pF of Cex1 + Cgs1: 0.9 of v_rf reaches
 * the gate; the rf node keeps the mixer's 0.3 V common mode.
 XCIN rf g1 cap_cmim w=82u l=82u
-* Gate feed from vb1: 3.6 kohm rppd (w 1 um, l 13.5 um); tau = 3.6k x 11.3 pF = 41 ns.
-XRB1 g1 vb1 vss rppd w=1u l=13.5u
+* Gate feed from vb1: 3 kohm rppd (w 1 um, l 11.2 um); tau = 3k x 11.3 pF = 34 ns, and under
+* 80 ns at slow_cold with vb1's own settling (design review R11); 3 kohm >> X^2/R of the
+* 35 ohm rf node, so it takes almost nothing of the signal.
+XRB1 g1 vb1 vss rppd w=1u l=11.2u
 * Cex1: 1 pF (26 x 26 um MIM) gate-source, about four times Cgs1, swamps its bias dependence.
 XCEX1 g1 ls1 cap_cmim w=26u l=26u
-* M1: w = 160 um (16 x 10 um) at l = 0.13 um: 7.5 uA/um at 1.2 mA, near weak inversion,
+* M1: w = 160 um (16 x 10 um) at l = 0.13 um: 9.7 uA/um at 1.55 mA, moderate inversion,
 * gm about 28 mS; source to the ls1 pad (bond wire Ls1, about 1 nH).
 XM1 d1 g1 ls1 vss sg13_lv_nmos w=160u l=0.13u ng=16
-* M2: sg13_hv cascode, w = 300 um (30 x 10 um) at l = 0.45 um, gate at vdd: 4 uA/um keeps its
+* M2: sg13_hv cascode, w = 300 um (30 x 10 um) at l = 0.45 um, gate at vdd: 5 uA/um keeps its
 * V_GS near 0.72 V, so M1 keeps about 0.45 V of V_DS at typical.
 XM2 ld1 vdd d1 vss sg13_hv_nmos w=300u l=0.45u ng=30
 * C1: 0.5 pF (18 x 18 um MIM) from ld1 to vss, the tuning part of the L1/C1 match; with the

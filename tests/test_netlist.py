@@ -122,3 +122,22 @@ def test_names_match_a_flattened_ngspice_run(tmp_path):
         assert any(n.startswith(inner) for n in names), inner
         for node in d.nodes.values():
             assert node in ("0", "gnd") or "v(%s)" % node in names, node
+
+
+PASSIVES = """* a MOS beside kit passives
+.subckt rc a b vss
+XR1 a m vss rppd w=1u l=10u
+XC1 m b cap_cmim w=10u l=10u
+XM1 b a vss vss sg13_hv_nmos w=1u l=0.45u
+.ends rc
+"""
+
+
+def test_kit_passives_are_passed_over_only_when_named():
+    deck = "* bench\nXa in out 0 rc\n.end\n"
+    devs = flatten_text([PASSIVES], deck, others=("rppd", "cap_cmim"))
+    assert [(d.name, d.kind, d.nodes) for d in devs] == [
+        ("xa.xm1", "hv", {"d": "out", "g": "in", "s": "0", "b": "0"})]
+    # Not named: an undefined subcircuit is an error, not a silent skip.
+    with pytest.raises(NetlistError):
+        flatten_text([PASSIVES], deck, others=("rppd",))

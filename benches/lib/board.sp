@@ -15,9 +15,9 @@
 * L1 resonates ld1 (cascode drain, driver input through C1) at 916 MHz.
 .param l1_nh = 15
 * L2 resonates the driver's fold node ld2.
-.param l2_nh = 25
+.param l2_nh = 14
 * L3 shunt arm of the high-pass L match that lifts 50 ohm to about 180 ohm at lout.
-.param l3_nh = 18
+.param l3_nh = 15.4
 * Inductor series resistance for Q = 30 at 916 MHz, per nH.
 .param rq_per_nh = '2*3.14159265*916e6*1e-9/30'
 
