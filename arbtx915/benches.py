@@ -24,7 +24,8 @@ F_WANTED = F_LO + F_BB
 # a 10 ps step ceiling (about 110 points a carrier cycle).
 T_STOP = 800e-9
 T_STEP = 10e-12
-OPTIONS = ".options method=gear reltol=1e-4"
+# The same options as the configuration's [spice] options.
+OPTIONS = ".options method=gear reltol=1e-4 itl1=1000"
 # Full scale of the baseband: 0.2 V a leg (architecture, section 2); no bench drives above it.
 FULL_SCALE = 0.2
 
@@ -150,7 +151,7 @@ def comp():
 def cim3():
     """CIM3 at 0 dBm +- 0.1 dB output, found by a drive search (design review R6, R9)."""
     d = drive_params()
-    nodes = ["v(ant)", "v(xdut.rf)", "v(xdut.xdrv.g3)"]
+    nodes = ["v(ant)", "v(xdut.rf)", "v(xdut.xcas.g1)", "v(xdut.xdrv.g3)"]
     runs = {}
 
     def pout(a):
@@ -172,10 +173,11 @@ def cim3():
     _say("cim3_hz", c["cim3_hz"])
     _say("pout_dbm", p)
     _say("drive_a_v", a)
-    for node, name in (("v(xdut.rf)", "rf"), ("v(xdut.xdrv.g3)", "g3")):
+    for node, name in (("v(xdut.rf)", "rf"), ("v(xdut.xcas.g1)", "g1"),
+                       ("v(xdut.xdrv.g3)", "g3")):
         w = _line(spec, node, F_WANTED)
-        # The 3 LO - BB line (2740 MHz) at the mixer output and at M3's gate, over the wanted
-        # line at the same node (design review R6).
+        # The 3 LO - BB line (2740 MHz) at the mixer output and at the class-AB gates of M1 and
+        # M3, over the wanted line at the same node (design review R6).
         _say("line2740_%s_dbc" % name, 20 * np.log10(_line(spec, node, 3 * F_LO - F_BB) / w))
 
 
@@ -207,13 +209,14 @@ def stress():
     nodes = sorted({n for dev in devices for n in dev.nodes.values()} - {"0", "gnd"})
     saves = ["v(%s)" % n for n in nodes]
     raw = "stress.raw"
-    # Power-up ramp of 200 ns, bias settled by 700 ns, then full-scale baseband and the LO.
+    # Power-up from zero (uic) with a 200 ns supply ramp, bias settled by 700 ns, then
+    # full-scale baseband and the LO.
     deck = frontend_deck("stress", d["a_full"], saves,
-                         "tran %g 1500n 0 %g\nwrite %s %s" % (T_STEP, T_STEP, raw,
+                         "tran %g 1500n 0 %g uic\nwrite %s %s" % (T_STEP, T_STEP, raw,
                                                              " ".join(saves)),
                          t_on="700n", v_start="0", t_ramp="200n")
     ngrun.run(deck, folder, "stress", expect=[raw])
-    vec = rawfile.read_vectors(os.path.join(folder, raw), saves)
+    vec = rawfile.read_vectors(os.path.join(folder, raw), ["time"] + saves)
     waves = {n: vec["v(%s)" % n] for n in nodes}
     worst = measure.stress(waves, [(dv.name, dv.kind, dv.nodes) for dv in devices])
     for kind in ("lv", "hv"):
@@ -224,10 +227,19 @@ def stress():
               % (kind, w["instance"], "-".join(w["pair"]), w["v"]))
         print("stress worst %s device: %s pair %s" % (kind, w["instance"], "-".join(w["pair"])))
         _say("%s_max_v" % kind, w["v"])
-    for n in ("vdd", "vss"):
+    for n in ("vdd", "vss", "xdut.vlob"):
         if n not in waves:
             raise BenchError("stress: the on-chip %s node was not saved" % n)
     _say("vdd_vss_peak_v", float(np.max(waves["vdd"] - waves["vss"])))
+    # vlob at LO start and its mean over the last 500 ns, one whole period of the 2 MHz tone,
+    # which vlob follows through bbcm by design (design review R11).
+    t = vec["time"]
+    lo_start = float(np.interp(700e-9, t, waves["xdut.vlob"]))
+    _, v_win = spectrum.window(t, waves["xdut.vlob"])
+    window = float(np.mean(v_win))
+    _say("vlob_lo_start_v", lo_start)
+    _say("vlob_window_v", window)
+    _say("vlob_shift_pct", 100 * abs(window - lo_start) / lo_start)
 
 
 # The kit's resistors and capacitors: instances the stress flattener passes over.

@@ -1,7 +1,9 @@
 arbtx915 fn: the whole front end from power-up, at the 0 dBm drive
-* The supply ramps from zero over 200 ns with LO and baseband off; the bias settles until 700 ns
-* (vlob is printed at LO start and at the window start: the two agree within 1 %, design review
-* R11); then LO and baseband run, 300 ns settle and a coherent 500 ns window is written.
+* The supply ramps from zero over 200 ns (a transient from zero with uic: every node and
+* capacitor starts at 0 V) with LO and baseband off; the bias settles until 700 ns
+* (vlob is printed at LO start and as its mean over the window, one whole period of the 2 MHz
+* tone, which vlob follows through bbcm by design: the two agree within 1 %, design review R11);
+* then LO and baseband run, 300 ns settle and a coherent 500 ns window is written.
 * The post-run measurement prints the 916 MHz line's margin over every other line from 900 to
 * 932 MHz (fn.wanted_margin_db) and the output lines.
 .include cells/arbtx915.sp
@@ -16,9 +18,9 @@ arbtx915 fn: the whole front end from power-up, at the 0 dBm drive
 .save v(ant) v(arec) v(xdut.vlob) i(vsup)
 .control
 set filetype=binary
-tran 10p 1500n 0 10p
+tran 10p 1500n 0 10p uic
 meas tran vlob_lo_start_v find v(xdut.vlob) at=700n
-meas tran vlob_window_v find v(xdut.vlob) at=1000n
+meas tran vlob_window_v avg v(xdut.vlob) from=1000n to=1500n
 let vlob_shift_pct = 100*abs(vlob_window_v - vlob_lo_start_v)/vlob_lo_start_v
 echo "vlob_shift_pct = $&vlob_shift_pct"
 meas tran idd_drive_a avg i(vsup) from=1000n to=1500n

@@ -56,6 +56,10 @@ Cterm_rf tr 0 1u
 * Port 2: the 50 ohm antenna (the rfout bond wire is in the board harness; ant is at 0 V DC).
 V2 ant 0 dc 0 ac 0 portnum 2 z0 50
 
+* The running state of the self-biased bias loop, as a hint to the operating point (pg one PMOS
+* V_SG below vdd, ng one thick-oxide NMOS V_GS above vss, sn at vss).
+.nodeset v(xbias.pg)={vdd-0.6} v(xbias.ng)=0.75 v(xbias.sn)=0
+
 .csparam Rbase=50
 
 .control

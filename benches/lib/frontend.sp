@@ -3,12 +3,12 @@
 * file, and set the parameters below before it.
 *   a_leg   baseband open-circuit peak a leg (V); full scale is 0.2 V
 *   lo_amp  LO open-circuit peak a leg (V), 0.35 V in every bench
-*   t_on    LO and baseband start (s); before it they sit at their DC levels
+*   t_on    LO and baseband start (s); before it the LO legs sit at 0 V and the baseband
+*           legs at their 0.3 V common mode
 *   v_start supply at t = 0 (0 for a power-up ramp, vdd for a bench that starts from the
 *           operating point) and t_ramp the ramp to vdd (s)
 * Convention (architecture, section 2): RF = Re{(I + jQ) e^{j w_LO t}}, I = a cos, Q = a sin of
 * the 2 MHz tone, N legs in antiphase: the wanted line is 916 MHz and CIM3 is 908 MHz.
-* LO: loip = cos, loin = -cos, loqp = -sin, loqn = sin (SIN phases 90, 270, 180, 0 degrees).
 
 .param f_lo = 914e6
 .param f_bb = 2e6
@@ -16,21 +16,30 @@
 
 Vsup vsup 0 PWL(0 {v_start} {t_ramp} {vdd})
 
-* Baseband legs: 0.3 V common mode, 50 ohm each.
-Vbip sbip 0 SIN({bb_cm} {a_leg} {f_bb} {t_on} 0 90)
-Vbin sbin 0 SIN({bb_cm} {a_leg} {f_bb} {t_on} 0 270)
-Vbqp sbqp 0 SIN({bb_cm} {a_leg} {f_bb} {t_on} 0 0)
-Vbqn sbqn 0 SIN({bb_cm} {a_leg} {f_bb} {t_on} 0 180)
+* LO and baseband: off (LO legs at 0 V, baseband legs at the 0.3 V common mode) until t_on, then
+* their amplitude rises linearly over t_rise = 20 ns (18 LO cycles, short against the 300 ns of
+* settling) to a_leg and lo_amp: a sine switched on at its crest would be a step, which through
+* the LO coupling caps pushes the switch gates 0.35 V past their steady peak for a feed time
+* constant. t' = time - t_on; env(t') the ramp from 0 to 1.
+.param t_rise = 20n
+.func arb_env(x) {min(1, max(0, x/t_rise))}
+
+* Baseband legs: 0.3 V common mode, 50 ohm each. I = a cos, Q = a sin.
+Bbip sbip 0 V = {bb_cm} + {a_leg}*arb_env(time-{t_on})*cos(2*pi*{f_bb}*(time-{t_on}))
+Bbin sbin 0 V = {bb_cm} - {a_leg}*arb_env(time-{t_on})*cos(2*pi*{f_bb}*(time-{t_on}))
+Bbqp sbqp 0 V = {bb_cm} + {a_leg}*arb_env(time-{t_on})*sin(2*pi*{f_bb}*(time-{t_on}))
+Bbqn sbqn 0 V = {bb_cm} - {a_leg}*arb_env(time-{t_on})*sin(2*pi*{f_bb}*(time-{t_on}))
 Rbip sbip bbip_s 50
 Rbin sbin bbin_s 50
 Rbqp sbqp bbqp_s 50
 Rbqn sbqn bbqn_s 50
 
-* LO legs: quadrature sine, 50 ohm each, AC-coupled on chip.
-Vlip slip 0 SIN(0 {lo_amp} {f_lo} {t_on} 0 90)
-Vlin slin 0 SIN(0 {lo_amp} {f_lo} {t_on} 0 270)
-Vlqp slqp 0 SIN(0 {lo_amp} {f_lo} {t_on} 0 180)
-Vlqn slqn 0 SIN(0 {lo_amp} {f_lo} {t_on} 0 0)
+* LO legs: quadrature sine, 50 ohm each, AC-coupled on chip. loip = cos, loin = -cos,
+* loqp = -sin, loqn = sin.
+Blip slip 0 V = {lo_amp}*arb_env(time-{t_on})*cos(2*pi*{f_lo}*(time-{t_on}))
+Blin slin 0 V = -{lo_amp}*arb_env(time-{t_on})*cos(2*pi*{f_lo}*(time-{t_on}))
+Blqp slqp 0 V = -{lo_amp}*arb_env(time-{t_on})*sin(2*pi*{f_lo}*(time-{t_on}))
+Blqn slqn 0 V = {lo_amp}*arb_env(time-{t_on})*sin(2*pi*{f_lo}*(time-{t_on}))
 Rlip slip loip_s 50
 Rlin slin loin_s 50
 Rlqp slqp loqp_s 50
