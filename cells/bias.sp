@@ -15,7 +15,7 @@
 * core NMOS with its copies, whose off state holds pg near vdd and the drains of the copies
 * anywhere up to vdd. At fast_hot the largest voltage across an sg13_lv device here is 0.96 V.
 * Currents at typical: core 2 x 10.5 uA, vb1 32 uA, vb3 21 uA, vb4 24 uA, vlob 42 uA: 0.14 mA.
-* Stage idle currents at typical: M1 1.55 mA, M3 1.55 mA, M4 1.25 mA; the chip 4.5 mA.
+* Stage idle currents at typical: M1 1.6 mA, M3 1.55 mA, M4 1.25 mA; the chip 4.5 mA.
 
 .subckt bias vdd vss bbcm vb1 vb3 vb4 vlob
 * ---- Core. l = 1 um for output resistance and matching.
@@ -43,17 +43,17 @@ XMPU sn vss vdd vdd sg13_hv_pmos w=0.3u l=20u
 XMPD sn ng vss vss sg13_hv_nmos w=4u l=1u
 XMNS pg sn vss vss sg13_hv_nmos w=1u l=0.45u
 
-* ---- vb1: M1 (sg13_lv_nmos w 160 um = 16 x 10 um, l 0.13 um) idles at 1.55 mA.
+* ---- vb1: M1 (sg13_lv_nmos w 160 um = 16 x 10 um, l 0.13 um) idles at 1.6 mA.
 * MPB1 (three times MP2) gives 32 uA.
 XMPB1 vb1 pg vdd vdd sg13_lv_pmos w=12u l=1u ng=3
 * Replica of M1: one 4.3 um finger, l 0.13 um. M1 / replica = 48 at typical (37 by width; the
-* narrower finger carries less current per um). This line sets M1's idle current: 1.55 mA,
-* 0.35 mA over the plan's 1.2 mA, bought for 1 dB of gain at slow_cold (quiescent 4.5 mA of 5).
+* narrower finger carries less current per um). This line sets M1's idle current: 1.6 mA,
+* 0.4 mA over the plan's 1.2 mA, bought for 1 dB of gain at slow_cold (quiescent 4.5 mA of 5).
 XMR1 xr1 vb1 vss vss sg13_lv_nmos w=4.3u l=0.13u
-* Replica of the cascode M2 (sg13_hv w 300 um at 4 uA/um, gate at vdd): 8 um at the same
-* 4 uA/um, so the replica's drain sits at M1's drain voltage (DIBL at l 0.13 um moves the current
-* 18 % per 0.2 V of V_DS) and the ratio holds as M2's V_GS moves over the corners.
-XMR2 vb1 vdd xr1 vss sg13_hv_nmos w=8u l=0.45u
+* Replica of the cascode M2 (sg13_hv w 500 um at 3.1 uA/um, gate at vdd): 10 um at the same
+* 3.2 uA/um, so the replica's drain sits at M1's drain voltage (DIBL at l 0.13 um moves the
+* current 18 % per 0.2 V of V_DS) and the ratio holds as M2's V_GS moves over the corners.
+XMR2 vb1 vdd xr1 vss sg13_hv_nmos w=10u l=0.45u
 * 2 pF: 87 ohm at 916 MHz against the 3.6 kohm gate feed, an AC ground for M1's RF at its gate.
 XCB1 vb1 vss cap_cmim w=36u l=36u
 

@@ -1,5 +1,5 @@
 * cascode: inductively degenerated cascode common-source stage, class-AB at low V_GS
-* (architecture, section 3). M1 (sg13_lv) runs near weak inversion at 1.55 mA idle; its
+* (architecture, section 3). M1 (sg13_lv) idles at 1.6 mA in moderate inversion, at low V_GS; its
 * gate-source MIM Cex1 swamps the bias-dependent Cgs of M1, so the input capacitance, and the
 * mixer's load, stay put as the class-AB gate swings. M2 (sg13_hv) has its gate at vdd and is wide
 * so that its V_GS leaves M1 headroom at slow_cold. The drain ld1 goes off chip to L1, which
@@ -15,12 +15,14 @@ XCIN rf g1 cap_cmim w=82u l=82u
 XRB1 g1 vb1 vss rppd w=1u l=11.2u
 * Cex1: 1 pF (26 x 26 um MIM) gate-source, about four times Cgs1, swamps its bias dependence.
 XCEX1 g1 ls1 cap_cmim w=26u l=26u
-* M1: w = 160 um (16 x 10 um) at l = 0.13 um: 9.7 uA/um at 1.55 mA, moderate inversion,
+* M1: w = 160 um (16 x 10 um) at l = 0.13 um: 10 uA/um at 1.6 mA, moderate inversion,
 * gm about 28 mS; source to the ls1 pad (bond wire Ls1, about 1 nH).
 XM1 d1 g1 ls1 vss sg13_lv_nmos w=160u l=0.13u ng=16
-* M2: sg13_hv cascode, w = 300 um (30 x 10 um) at l = 0.45 um, gate at vdd: 5 uA/um keeps its
-* V_GS near 0.72 V, so M1 keeps about 0.45 V of V_DS at typical.
-XM2 ld1 vdd d1 vss sg13_hv_nmos w=300u l=0.45u ng=30
+* M2: sg13_hv cascode, w = 500 um (50 x 10 um) at l = 0.45 um, gate at vdd: 3.1 uA/um keeps its
+* V_GS low, so M1 keeps about 0.5 V of V_DS at typical and 0.12 V at the class-AB peaks of the
+* slow_cold large drive (comp bench; 300 um gave 0.09 V). Its drain capacitance is part of ld1's
+* tank (L1 = 14 nH resonates it).
+XM2 ld1 vdd d1 vss sg13_hv_nmos w=500u l=0.45u ng=50
 * C1: 0.5 pF (18 x 18 um MIM) from ld1 to vss, the tuning part of the L1/C1 match; with the
 * driver's coupled input it keeps the MIM share of ld1's tank capacitance under 2/3.
 XC1 ld1 vss cap_cmim w=18u l=18u

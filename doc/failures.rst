@@ -26,7 +26,50 @@ simulations at the corner named, from the bench named.
        mixer ran under-biased, LO leakage -28 dBc and image -33 dBc.
      - vlob came from a 20 uA diode replica loaded by 2 pF and, through the 10 kohm gate feeds,
        by 16 pF of LO coupling caps: microseconds to settle (design review R11).
-     - See the bias block's entry below.
-   * - Compression 1.6 dB at +2 dBm linear output (comp bench, typical).
-     - The fold node ld2 swings from 0.2 V to 1.8 V: M3 reaches triode at its current peaks.
-     - Open (driver); see signoff/pending.
+     - A two-stage buffer (Miller compensated) copies the replica's vrep to vlob: tau 31-45 ns,
+       phase margin 71 degrees (loop bench); fn at slow_cold then reads vlob 0.888 V at LO start.
+   * - M1 idled at 1.57 mA instead of 1.2 mA.
+     - The single-finger replica ran with its drain at V_GS, M1's fingers at 0.2-0.45 V under M2;
+       at l = 0.13 um the current moves 18 % per 0.2 V of V_DS, and narrow fingers carry less.
+     - A cascoded replica (an sg13_hv copy of M2 at M2's current density) and a ratio set from
+       simulation.
+   * - With the start-up device's gate tied to its source, the beta multiplier still started at
+       typical and fast_hot.
+     - Leakage of an sg13_lv MN2 (7 nA typical, 0.24 uA fast_hot) fed a loop whose gain is 4 at
+       tiny currents.
+     - The core NMOS and its copies are sg13_hv, which leak a thousand times less; the start-up
+       fault now fails at every corner.
+   * - The vlob buffer settled in 250-400 ns with a 5 mV error at slow_cold.
+     - Its NMOS input pair ran in triode (0.06 V of V_DS): a gain of 5.
+     - A narrow, long input pair with a wide, short PMOS mirror; output stage at 31 uA; Cc
+       0.73 pF.
+   * - The startup bench's operating point fell to the zero state at slow_cold, and the sp and
+       fn benches' operating points fell back to ngspice's transient operating point.
+     - Gmin and source stepping of the self-biased loop failed within 100 Newton iterations.
+     - itl1 = 1000 in every bench's options, and nodesets on the running state in the startup,
+       loop and sp benches; the startup and loop benches check that the running state was found.
+   * - Fold-node collapse in the driver: ld2 dipped to 0.21 V at -2.6 dBm out, M3 in triode.
+     - M4 at 300 um and 4 uA/um: gm4 7 mS, the fold node at 133 ohm.
+     - M4 1200 um at the same current (replica x4): gm4 13 mS, fold node about 65 ohm;
+       compression at +2 dBm linear, typical, -0.4 dB (expansion).
+   * - ld1 detuned to 943 MHz by the wider M4.
+     - The lower fold impedance cut M3's Miller capacitance.
+     - Cex2 from 0.29 to 0.43 pF puts ld1 back near 923 MHz.
+   * - Tried and rejected: a 2 pF MIM at ld2, and M4 at 2400 um.
+     - The MIM at ld2 cost 0.3 dB of gain and raised the expansion to 2.7 dB at slow_cold; the
+       2400 um device's drain-to-well capacitance from lout to ld2 cost 0.5 dB of gain.
+     - Neither adopted.
+   * - Gain at slow_cold 8.4 dB, 0.4 dB over the row, with M1 and M3 at 1.2 and 1.3 mA idle.
+     - The beta multiplier's current falls faster with temperature than the stages' gm/Id holds;
+       rppd +10 % at the wcs corner.
+     - M1 and M3 raised to 1.6 and 1.55 mA (quiescent 4.5 mA of 5), M2 widened to 500 um with
+       L1 = 14 nH: gain 10.2 dB at slow_cold (comp bench, small-signal run).
+   * - stress_lv 1.42-1.57 V (switch gate to bulk) in the first whole run.
+     - The bench's LO sources were sines that held their phase value before t_on (-0.35 V on
+       loin) and started at their crest: through the 4 pF coupling caps the gates rose 0.35 V past
+       their steady peak for a feed time constant.
+     - The bench's LO and baseband now sit at 0 V and at the common mode until t_on and rise over
+       20 ns; stress_lv 1.24 V at slow_cold.
+   * - Compression 1.6 dB at +2 dBm linear output (comp bench, typical, first cut).
+     - The fold node ld2 swung from 0.2 V to 1.8 V: M3 reached triode at its current peaks.
+     - The wider M4 above.

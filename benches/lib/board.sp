@@ -12,8 +12,8 @@
 * Board ground is node 0.
 
 * Off-chip inductors (design values; their reasons beside them).
-* L1 resonates ld1 (cascode drain, driver input through C1) at 916 MHz.
-.param l1_nh = 15
+* L1 resonates ld1 (cascode drain, C1, the driver's coupled input) at 916 MHz.
+.param l1_nh = 14
 * L2 resonates the driver's fold node ld2.
 .param l2_nh = 14
 * L3 shunt arm of the high-pass L match that lifts 50 ohm to about 180 ohm at lout.
