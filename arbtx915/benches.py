@@ -209,12 +209,13 @@ def stress():
     nodes = sorted({n for dev in devices for n in dev.nodes.values()} - {"0", "gnd"})
     saves = ["v(%s)" % n for n in nodes]
     raw = "stress.raw"
-    # Power-up from zero (uic) with a 200 ns supply ramp, bias settled by 700 ns, then
+    # Power-up from zero (uic) with a 200 ns supply ramp, the bias settled by 1000 ns (at
+    # slow_cold the core starts about 250 ns after the ramp, vlob 250 ns later), then
     # full-scale baseband and the LO.
     deck = frontend_deck("stress", d["a_full"], saves,
-                         "tran %g 1500n 0 %g uic\nwrite %s %s" % (T_STEP, T_STEP, raw,
+                         "tran %g 1800n 0 %g uic\nwrite %s %s" % (T_STEP, T_STEP, raw,
                                                              " ".join(saves)),
-                         t_on="700n", v_start="0", t_ramp="200n")
+                         t_on="1000n", v_start="0", t_ramp="200n")
     ngrun.run(deck, folder, "stress", expect=[raw])
     vec = rawfile.read_vectors(os.path.join(folder, raw), ["time"] + saves)
     waves = {n: vec["v(%s)" % n] for n in nodes}
@@ -234,7 +235,7 @@ def stress():
     # vlob at LO start and its mean over the last 500 ns, one whole period of the 2 MHz tone,
     # which vlob follows through bbcm by design (design review R11).
     t = vec["time"]
-    lo_start = float(np.interp(700e-9, t, waves["xdut.vlob"]))
+    lo_start = float(np.interp(1000e-9, t, waves["xdut.vlob"]))
     _, v_win = spectrum.window(t, waves["xdut.vlob"])
     window = float(np.mean(v_win))
     _say("vlob_lo_start_v", lo_start)

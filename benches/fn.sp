@@ -1,6 +1,8 @@
 arbtx915 fn: the whole front end from power-up, at the 0 dBm drive
 * The supply ramps from zero over 200 ns (a transient from zero with uic: every node and
-* capacitor starts at 0 V) with LO and baseband off; the bias settles until 700 ns
+* capacitor starts at 0 V) with LO and baseband off; the bias settles until 1000 ns (at
+* slow_cold the beta multiplier starts about 250 ns after the ramp and vlob, with the gate feeds,
+* settles 250 ns later)
 * (vlob is printed at LO start and as its mean over the window, one whole period of the 2 MHz
 * tone, which vlob follows through bbcm by design: the two agree within 1 %, design review R11);
 * then LO and baseband run, 300 ns settle and a coherent 500 ns window is written.
@@ -11,19 +13,19 @@ arbtx915 fn: the whole front end from power-up, at the 0 dBm drive
 .include benches/lib/drive.sp
 .param a_leg = {a_0dbm}
 .param lo_amp = 0.35
-.param t_on = 700n
+.param t_on = 1000n
 .param v_start = 0
 .param t_ramp = 200n
 .include benches/lib/frontend.sp
 .save v(ant) v(arec) v(xdut.vlob) i(vsup)
 .control
 set filetype=binary
-tran 10p 1500n 0 10p uic
-meas tran vlob_lo_start_v find v(xdut.vlob) at=700n
-meas tran vlob_window_v avg v(xdut.vlob) from=1000n to=1500n
+tran 10p 1800n 0 10p uic
+meas tran vlob_lo_start_v find v(xdut.vlob) at=1000n
+meas tran vlob_window_v avg v(xdut.vlob) from=1300n to=1800n
 let vlob_shift_pct = 100*abs(vlob_window_v - vlob_lo_start_v)/vlob_lo_start_v
 echo "vlob_shift_pct = $&vlob_shift_pct"
-meas tran idd_drive_a avg i(vsup) from=1000n to=1500n
+meas tran idd_drive_a avg i(vsup) from=1300n to=1800n
 let idd_drive_ma = -1000*idd_drive_a
 echo "idd_drive_ma = $&idd_drive_ma"
 write fn.raw v(ant) v(arec)

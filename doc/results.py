@@ -50,7 +50,9 @@ def table(values_csv, run, rows):
            "| row | limit | unit | typical | slow_cold | fast_hot | netlist |",
            "|---|---|---|---|---|---|---|"]
     for name, spec in rows.items():
-        cells = {c: "not run" if c in spec.get("corners", CORNERS) else "—" for c in CORNERS}
+        # A row with mismatch samples runs at typical alone; corners names its corners.
+        where = ("typical",) if "samples" in spec else spec.get("corners", CORNERS)
+        cells = {c: "not run" if c in where else "—" for c in CORNERS}
         nets = set()
         for r in got.get(name, []):
             corner = r["where"].split()[0]

@@ -1,0 +1,50 @@
+"""Guards of the command benches and the post-run figures: drives above full scale are refused
+before any simulation, drive levels are read from the one file that sets them, and a missing
+simulation output fails."""
+
+import os
+
+import pytest
+
+from arbtx915 import benches, measure, post, sparams
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def test_drive_levels_come_from_the_bench_library():
+    d = benches.drive_params(ROOT)
+    assert d["a_full"] == 0.2
+    assert 0 < d["a_ss"] < d["a_0dbm"] < d["a_full"]
+
+
+def test_a_changed_full_scale_is_refused(tmp_path):
+    lib = tmp_path / "benches" / "lib"
+    lib.mkdir(parents=True)
+    (lib / "drive.sp").write_text(".param a_0dbm = 0.07\n.param a_ss = 0.01\n"
+                                  ".param a_full = 0.4\n")
+    with pytest.raises(benches.BenchError):
+        benches.drive_params(str(tmp_path))
+    (lib / "drive.sp").write_text(".param a_0dbm = 0.07\n.param a_full = 0.2\n")
+    with pytest.raises(benches.BenchError):
+        benches.drive_params(str(tmp_path))
+
+
+def test_transient_refuses_a_drive_above_full_scale(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(benches.ngrun, "run", lambda *a, **k: calls.append(a))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.AboveFullScale):
+        benches.transient("x", 0.2001, ["v(ant)"])
+    assert calls == []
+
+
+def test_sp_post_fails_without_its_touchstone_files(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(sparams.SParamError):
+        post.sp()
+
+
+def test_post_needs_its_run_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit):
+        post.fn()
