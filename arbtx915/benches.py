@@ -102,13 +102,29 @@ def transient(name, a_leg, nodes, folder=None):
                                      % (a_leg, FULL_SCALE))
     folder = folder or _env("SIGNOFF_DIR")
     raw = name + ".raw"
-    deck = frontend_deck(name, a_leg, nodes,
+    saved = nodes + [n for n in (BIAS_PROBE,) if n not in nodes]
+    deck = frontend_deck(name, a_leg, saved,
                          "tran %g %g 0 %g\nwrite %s %s" % (T_STEP, T_STOP, T_STEP, raw,
-                                                          " ".join(nodes)))
+                                                          " ".join(saved)))
     ngrun.run(deck, folder, name, expect=[raw])
-    vec = rawfile.read_vectors(os.path.join(folder, raw), ["time"] + nodes)
+    vec = rawfile.read_vectors(os.path.join(folder, raw), ["time"] + saved)
+    check_bias_running(vec["time"], vec[BIAS_PROBE], name)
     spec = {n: spectrum.spectrum(vec["time"], vec[n]) for n in nodes}
     return spec, vec
+
+
+# The voltage across the beta multiplier's RB: 77 mV running at typical (55-100 mV over the
+# corners), microvolts in the zero state.
+BIAS_PROBE = "v(xdut.xbias.sr)"
+
+
+def check_bias_running(t, v_sr, name):
+    """A failed operating point silently becomes a transient one, which can leave the
+    self-biased loop in its zero state: refuse a run whose bias is not running over the
+    window."""
+    _, v = spectrum.window(t, v_sr)
+    if float(np.min(v)) < 0.02:
+        raise BenchError("%s: the bias is not running (%.3g V across RB)" % (name, np.min(v)))
 
 
 def _line(spec, node, f):

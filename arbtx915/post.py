@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from . import measure, netlist, rawfile, sparams, spectrum
+from . import benches, measure, rawfile, sparams, spectrum
 
 F_LO = 914e6
 F_BB = 2e6
@@ -74,6 +74,7 @@ def _drive(raw):
 def fn():
     """Wanted-line margin over 900-932 MHz at the antenna, from power-up."""
     raw = os.path.join(_dir(), "fn.raw")
+    _bias_running(raw)
     a = _drive(raw)
     f, X = _spectrum(raw, "v(ant)")
     w = spectrum.dbm(abs(spectrum.line(f, X, 916e6)))
@@ -88,9 +89,19 @@ def fn():
     _say("image_dbc", spectrum.dbm(abs(spectrum.line(f, X, 912e6))) - w)
 
 
+def _bias_running(raw):
+    """Refuse a run whose self-biased loop sat in its zero state (see benches)."""
+    v = rawfile.read_vectors(raw, ["time", benches.BIAS_PROBE])
+    try:
+        benches.check_bias_running(v["time"], v[benches.BIAS_PROBE], raw)
+    except benches.BenchError as e:
+        raise SystemExit("post: %s" % e)
+
+
 def gain():
     """Small-signal conversion gain and the per-stage lines (design review R1)."""
     raw = os.path.join(_dir(), "gain.raw")
+    _bias_running(raw)
     a = _drive(raw)
     amp = {}
     for node in ("v(ant)", "v(xdut.rf)", "v(ld1)", "v(xdut.xdrv.g3)", "v(lout)"):

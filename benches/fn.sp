@@ -17,7 +17,7 @@ arbtx915 fn: the whole front end from power-up, at the 0 dBm drive
 .param v_start = 0
 .param t_ramp = 200n
 .include benches/lib/frontend.sp
-.save v(ant) v(arec) v(xdut.vlob) i(vsup)
+.save v(ant) v(arec) v(xdut.vlob) i(vsup) v(xdut.xbias.sr)
 .control
 set filetype=binary
 tran 10p 1800n 0 10p uic
@@ -28,6 +28,6 @@ echo "vlob_shift_pct = $&vlob_shift_pct"
 meas tran idd_drive_a avg i(vsup) from=1300n to=1800n
 let idd_drive_ma = -1000*idd_drive_a
 echo "idd_drive_ma = $&idd_drive_ma"
-write fn.raw v(ant) v(arec)
+write fn.raw v(ant) v(arec) v(xdut.xbias.sr)
 .endc
 .end

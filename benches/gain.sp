@@ -12,10 +12,10 @@ arbtx915 gain: small-signal conversion gain at 916 MHz
 .param v_start = {vdd}
 .param t_ramp = 1n
 .include benches/lib/frontend.sp
-.save v(ant) v(arec) v(xdut.rf) v(ld1) v(xdut.xdrv.g3) v(lout)
+.save v(ant) v(arec) v(xdut.rf) v(ld1) v(xdut.xdrv.g3) v(lout) v(xdut.xbias.sr)
 .control
 set filetype=binary
 tran 10p 800n 0 10p
-write gain.raw v(ant) v(arec) v(xdut.rf) v(ld1) v(xdut.xdrv.g3) v(lout)
+write gain.raw v(ant) v(arec) v(xdut.rf) v(ld1) v(xdut.xdrv.g3) v(lout) v(xdut.xbias.sr)
 .endc
 .end

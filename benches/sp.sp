@@ -64,14 +64,24 @@ V2 ant 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 set wr_singlescale
-sp lin 2451 100meg 5g
-wrs2p chain.s2p
-alter Rsel_rf 1G
-alter Rsel_ld1 1m
-alter Rterm_rf 50
-sp lin 2451 100meg 5g
-wrs2p driver.s2p
-echo "sp: chain.s2p and driver.s2p written"
+* A failed operating point silently becomes a transient one (at slow_cold it does, and lands
+* on the running state): check that the bias runs (77 mV across RB at typical, microvolts in
+* the zero state) before any two-port is written; without the files the post-run measurement
+* fails.
+op
+let sr_op = v(xbias.sr)
+if sr_op < 0.02
+  echo "FAIL: the operating point is not the bias's running state; no two-port is written"
+else
+  sp lin 2451 100meg 5g
+  wrs2p chain.s2p
+  alter Rsel_rf 1G
+  alter Rsel_ld1 1m
+  alter Rterm_rf 50
+  sp lin 2451 100meg 5g
+  wrs2p driver.s2p
+  echo "sp: chain.s2p and driver.s2p written"
+end
 .endc
 
 .end

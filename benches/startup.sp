@@ -18,10 +18,12 @@
 .include benches/lib/bias_load.sp
 
 
-* Two copies: the operating point takes each source's DC value (vdd); the transient, with uic,
-* its ramp from zero.
+* Two copies. The operating point solves the 1 us copy powered (its source's DC value, vdd) and
+* the 100 us copy unpowered (DC 0): with both powered the self-biased loops' operating point
+* fails to converge at slow_cold and ngspice falls back to the zero state. The transient, with
+* uic, takes each source's ramp from zero.
 Vfast vfast 0 DC {vdd} PWL(0 0 1u {vdd})
-Vslow vslow 0 DC {vdd} PWL(0 0 100u {vdd})
+Vslow vslow 0 DC 0 PWL(0 0 100u {vdd})
 Vbb bbv 0 0.3
 Xfast vfast bbv su_chip
 Xslow vslow bbv su_chip
@@ -34,7 +36,6 @@ Xslow vslow bbv su_chip
 * The running state, as a hint to the operating point (pg one PMOS V_SG below vdd, ng one
 * thick-oxide NMOS V_GS above vss, sn at vss).
 .nodeset v(xfast.xb.pg)={vdd-0.6} v(xfast.xb.ng)=0.75 v(xfast.xb.sn)=0
-.nodeset v(xslow.xb.pg)={vdd-0.6} v(xslow.xb.ng)=0.75 v(xslow.xb.sn)=0
 
 .control
 op

@@ -73,3 +73,27 @@ simulations at the corner named, from the bench named.
    * - Compression 1.6 dB at +2 dBm linear output (comp bench, typical, first cut).
      - The fold node ld2 swung from 0.2 V to 1.8 V: M3 reached triode at its current peaks.
      - The wider M4 above.
+   * - Rail rule (design review R8) broken in the mirrors' off state: at the end of a 200 ns
+       supply ramp at fast_hot, before the core starts, the sg13_lv PMOS XMPRL held 1.297 V
+       drain to source (stress bench), 23 mV under the limit; without a start-up that state is
+       steady.
+     - pg sits at vdd while the core is off, so every sg13_lv PMOS mirror output with its drain
+       near vss spans the rails.
+     - The PMOS mirror and the buffer's input pair are sg13_hv, and an sg13_hv series device
+       (gate at vss) keeps MO's drain off vss; stress_lv 1.11 V at fast_hot, and the worst sg13_lv
+       device is a mixer switch (gate to bulk, operating swing).
+   * - With the sg13_hv pair the vlob buffer's loop became too fast at fast_hot (tau 21 ns, at
+       the 20 ns edge of the feed rule).
+     - A weak-inversion pair has more gm for the same current.
+     - Miller capacitor 0.73 to 1.35 pF: phase margin 72-74 degrees.
+   * - The startup bench's operating point failed at slow_cold after the sg13_hv mirror, and
+       fell back to the zero state.
+     - Two powered copies of the self-biased loop at -40 C defeat gmin and source stepping;
+       more nodesets made the matrix singular.
+     - The operating point solves the 1 us copy alone (the 100 us copy's source is 0 V at DC);
+       the sp bench checks that its operating point is the running state before writing any
+       two-port, and the front-end benches refuse a run whose bias sits in the zero state.
+   * - Tried and dropped: holding vlob at vss while the core is off.
+     - With the Miller capacitor on vlob the pull-down dragged y down and put 1.0-1.1 V on MO
+       and MA4; moving the capacitor slowed power-up settling at slow_cold past 1000 ns.
+     - Not adopted; the series device's gate stays at vss.

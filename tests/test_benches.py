@@ -48,3 +48,14 @@ def test_post_needs_its_run_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit):
         post.fn()
+
+
+def test_a_bias_in_its_zero_state_is_refused():
+    import numpy as np
+    t = np.linspace(0, 800e-9, 4001)
+    benches.check_bias_running(t, np.full_like(t, 0.077), "running")
+    with pytest.raises(benches.BenchError):
+        benches.check_bias_running(t, np.full_like(t, 2e-6), "zero state")
+    # Running only before the window (the last 500 ns) is no pass either.
+    with pytest.raises(benches.BenchError):
+        benches.check_bias_running(t, np.where(t < 300e-9, 0.077, 1e-6), "fell off")
