@@ -126,3 +126,43 @@ open item stands in ``signoff/pending``.
      - A series trap at rf for 2740 MHz (a pin with about 2 nH including its bond wire and an
        on-chip MIM), its loss and detuning in the budgets.
      - cim3 bench at slow_cold (line2740_rf_dbc, line2740_g3_dbc, cim3_dbc).
+
+Results of the covering runs
+----------------------------
+
+Figures from ``signoff run signoff/arbtx915.toml`` in the CI run of 2026-12-19 on commit
+cf89ac6, all simulations of the schematic (no block is drawn yet), at typical / slow_cold /
+fast_hot unless one corner is named. Figures of the model and of extracted netlists do not
+exist yet.
+
+- R1: gain 12.1 / 9.8 / 13.2 dB (gain bench). Per stage at typical: mixer v_rf/a 0.63, cascode
+  rf to ld1 +20.5 dB, ld1 to M3's gate -2.4 dB, driver ld1 to the antenna -4.4 dB. The chain
+  gives 12.1 dB, not the plan's 14 dB; the open item is the driver, whose output network costs
+  more than the budget's 3 dB.
+- R2: slow_cold 9.8 dB, 1.8 dB over the row (the plan keeps 1.5 dB).
+- R3: S22 -22.9 / -15.2 / -16.3 dB (sp bench); with 100 fF more at lout the slow_cold figure
+  was -13.9 dB in a driver-alone run of the sp deck.
+- R4: the cap corners move the MIM by +-10 %: gain at slow_cold (MIM +10 %) above.
+- R5: compression -0.28 / -1.41 / +0.44 dB, signed; the measurement tests hold the exact
+  expanding and compressing values.
+- R6 and S2: CIM3 -45.8 / -42.1 / -47.4 dBc at 0 dBm. The 2740 MHz line is -24.8 / -26.4 /
+  -22.5 dBc at rf, -24.9 / -26.6 / -22.5 dBc at M1's gate and -47.4 / -50.5 / -43.5 dBc at
+  M3's gate (cim3 bench). The case's premise holds (nothing before M1 filters the line: it is
+  no lower at M1's gate than at rf, against the budget's -35 dBc), but its failing conclusion
+  does not: the line leaves the mixer 11-15 dB below the -11 dBc the budget assumed (soft sine
+  switching), and CIM3 at slow_cold is 12 dB inside the row. No trap pin was added; the
+  budget's line for M1's gate stays unmet and the cim3 bench prints it.
+- R7: M1's least V_DS at the large drive 0.27 / 0.12 / 0.44 V (comp bench): under the plan's
+  headroom line at slow_cold; open in signoff/pending (R7_headroom). M2 widened from 300 to
+  500 um took it from 0.09 to 0.12 V; 800 um gave 0.13 V for 0.5 dB of gain.
+- R8: greatest sg13_lv voltage 1.18 / 1.24 / 1.11 V, a mixer switch's gate to bulk (vlob plus
+  the LO); on-chip vdd - vss peak 1.24 / 1.12 / 1.36 V (stress bench). The bias block's mirrors
+  and buffer pair are sg13_hv so that the mirrors' off state spans no sg13_lv device.
+- R9: comp and cim3 refuse a drive above 0.2 V a leg before simulating (tests); the model part
+  is not built yet.
+- R10: largest spur -78.2 / -77.3 / -75.0 dBc (comp bench, row spur).
+- R11: vlob at LO start and its mean over the window differ by 0.04 / 0.01 / 0.04 % (fn bench)
+  and 0.33 / 0.38 / 0.27 % at full scale (stress bench); the vlob buffer's phase margin is
+  73 / 72 / 74 degrees (loop bench).
+- R12: CI took 1140 s (19 minutes) on 8 cores, of which the sign-off's benches 1124 s.
+- S1: not built yet (layout; signoff/pending).

@@ -54,11 +54,15 @@ def table(values_csv, run, rows):
         where = ("typical",) if "samples" in spec else spec.get("corners", CORNERS)
         cells = {c: "not run" if c in where else "—" for c in CORNERS}
         nets = set()
+        per_corner = {}
         for r in got.get(name, []):
             corner = r["where"].split()[0]
             if corner in cells:
-                cells[corner] = "%.4g" % float(r["value"])
+                per_corner.setdefault(corner, []).append(float(r["value"]))
                 nets.add(r["netlist"])
+        for corner, vals in per_corner.items():
+            # The worst of the mismatch samples: the highest against a maximum, else the lowest.
+            cells[corner] = "%.4g" % (max(vals) if "max" in spec else min(vals))
         if name not in got:
             cells = {c: "not built" for c in CORNERS}
         out.append("| %s | %s | %s | %s | %s | %s | %s |" % (
