@@ -140,8 +140,9 @@ exist yet.
   gives 12.1 dB, not the plan's 14 dB; the open item is the driver, whose output network costs
   more than the budget's 3 dB.
 - R2: slow_cold 9.8 dB, 1.8 dB over the row (the plan keeps 1.5 dB).
-- R3: S22 -22.9 / -15.2 / -16.3 dB (sp bench); with 100 fF more at lout the slow_cold figure
-  was -13.9 dB in a driver-alone run of the sp deck.
+- R3: S22 -22.9 / -15.2 / -16.3 dB (sp bench). With 100 fF more at lout the slow_cold figure
+  was -13.9 dB in an exploration run of a copy of the sp deck with the driver's first sizes
+  (not a committed bench, and before the bias block's last change).
 - R4: the cap corners move the MIM by +-10 %: gain at slow_cold (MIM +10 %) above.
 - R5: compression -0.28 / -1.41 / +0.44 dB, signed; the measurement tests hold the exact
   expanding and compressing values.
