@@ -12,6 +12,7 @@ import math
 import os
 import re
 import sys
+import tomllib
 
 import numpy as np
 
@@ -24,8 +25,7 @@ F_WANTED = F_LO + F_BB
 # a 10 ps step ceiling (about 110 points a carrier cycle).
 T_STOP = 800e-9
 T_STEP = 10e-12
-# The same options as the configuration's [spice] options.
-OPTIONS = ".options method=gear reltol=1e-4 itl1=1000"
+CONFIG = os.path.join("signoff", "arbtx915.toml")
 # Full scale of the baseband: 0.2 V a leg (architecture, section 2); no bench drives above it.
 FULL_SCALE = 0.2
 
@@ -70,6 +70,15 @@ def drive_params(root="."):
     return vals
 
 
+def spice_options(config=CONFIG):
+    """The configuration's [spice] options, the same for the command benches' own decks."""
+    with open(config, "rb") as f:
+        opts = tomllib.load(f).get("spice", {}).get("options")
+    if not opts:
+        raise BenchError("%s has no [spice] options" % config)
+    return ".options " + opts
+
+
 def frontend_deck(title, a_leg, saves, control, t_on="0", v_start="{vdd}", t_ramp="1n"):
     """A deck of the whole front end from benches/lib/frontend.sp."""
     root = os.getcwd()
@@ -85,7 +94,7 @@ def frontend_deck(title, a_leg, saves, control, t_on="0", v_start="{vdd}", t_ram
         ".param v_start = %s" % v_start,
         ".param t_ramp = %s" % t_ramp,
         ".include %s/benches/lib/frontend.sp" % root,
-        OPTIONS,
+        spice_options(),
         ".save %s" % " ".join(saves),
         ".control",
         "set filetype=binary",
@@ -240,8 +249,6 @@ def stress():
         if kind not in worst:
             raise BenchError("stress: no sg13_%s device found" % kind)
         w = worst[kind]
-        _note("stress: worst sg13_%s device %s, pair %s, %.3f V"
-              % (kind, w["instance"], "-".join(w["pair"]), w["v"]))
         print("stress worst %s device: %s pair %s" % (kind, w["instance"], "-".join(w["pair"])))
         _say("%s_max_v" % kind, w["v"])
     for n in ("vdd", "vss", "xdut.vlob"):

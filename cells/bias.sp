@@ -96,6 +96,8 @@ XMRL vrep vrep bbcm vss sg13_lv_nmos w=1.5u l=0.13u
 * MNCM (half of MN1) takes the replica's current back out of bbcm: the 1 kohm sense node moves by
 * under 1 mV instead of 5 mV.
 XMNCM bbcm ng vss vss sg13_hv_nmos w=4u l=1u
+* 0.15 pF (10 x 10 um MIM) at vrep: with the replica's 1/gm (about 10 kohm) a pole near
+* 100 MHz keeps LO and RF pick-up off the buffer's input, well above the loop's 3-5 MHz.
 XCRL vrep vss cap_cmim w=10u l=10u
 * Buffer, first stage: 5 uA tail. The NMOS pair is sg13_hv: with the tail off, a and y rise to
 * vdd. It runs in weak inversion (20 um, 0.1 uA/um) for the least V_GS, which leaves the tail

@@ -31,7 +31,9 @@ XM3 ld2 g3 ls2 vss sg13_hv_nmos w=600u l=0.45u ng=60
 * Its Cgs joins the fold-node tank (L2 resonates it). Wider adds drain-to-well capacitance
 * from lout to ld2 and loses gain (2400 um: -0.5 dB) for no gain in compression.
 XM4 lout vb4 ld2 ld2 sg13_hv_pmos w=1200u l=0.4u ng=120
-* vb4 decoupling to vdd: 10 pF MIM.
+* vb4 decoupling to vdd: 10 pF MIM (82 x 82 um), five times M4's 2 pF of Cgs, so the fold
+* node's swing moves M4's gate by under a sixth of itself; with the replica's 1/gm it settles
+* vb4 in under 80 ns (design review R11).
 XCB4 vb4 vdd cap_cmim w=82u l=82u
 * R_loss: 225 ohm rppd (w 10 um, l 8.5 um) from lout to vss, about 1.2 times the 190 ohm that
 * the match presents (design review R3; lout reads 104 ohm in all at typical), so S22 is set by

@@ -38,8 +38,9 @@ XRG4 gqn vlob vss rppd w=1u l=38u
 XCC cold vss cap_cmim w=116u l=116u
 
 * bbcm: common-mode sense of the I legs, 2 x 2 kohm rppd (w 2 um, l 15 um). 4 kohm across the
-* I pair loads the 100 ohm differential source by 0.1 dB; the vlob replica's current into this
-* node lifts it by about 1 kohm x I_replica (printed by the benches as vlob).
+* I pair loads the 100 ohm differential source by 0.1 dB. The bias block's switch replica hangs
+* from this node and takes its current back out of it, so bbcm stays within 1 mV of the legs'
+* common mode.
 XRS1 bbip bbcm vss rppd w=2u l=15u
 XRS2 bbin bbcm vss rppd w=2u l=15u
 

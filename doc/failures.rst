@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure met while designing, with its cause and its fix. Figures are schematic
-simulations at the corner named, from the bench named.
+Each failure met while designing, with its cause and its fix. Every figure is a simulation of
+the schematic at the corner named (typical where none is), from the bench named; where no bench
+is named, from an exploration deck of the whole chain or of the block alone (not committed).
 
 .. list-table::
    :header-rows: 1

@@ -59,3 +59,12 @@ def test_a_bias_in_its_zero_state_is_refused():
     # Running only before the window (the last 500 ns) is no pass either.
     with pytest.raises(benches.BenchError):
         benches.check_bias_running(t, np.where(t < 300e-9, 0.077, 1e-6), "fell off")
+
+
+def test_command_decks_take_the_configurations_options(tmp_path):
+    assert benches.spice_options(os.path.join(ROOT, "signoff", "arbtx915.toml")) \
+        .startswith(".options method=gear")
+    cfg = tmp_path / "c.toml"
+    cfg.write_text("[library]\ncells = []\n")
+    with pytest.raises(benches.BenchError):
+        benches.spice_options(str(cfg))
