@@ -21,10 +21,16 @@ from . import measure, netlist, ngrun, rawfile, spectrum
 F_LO = 914e6
 F_BB = 2e6
 F_WANTED = F_LO + F_BB
-# Transient: 300 ns of settling and a coherent 500 ns window (architecture, section 6), with
-# a 10 ps step ceiling (about 110 points a carrier cycle).
-T_STOP = 800e-9
-T_STEP = 10e-12
+# Transient: settling and a coherent 500 ns window (architecture, section 6: at most 300 ns of
+# settling). 200 ns leaves what is still settling 72 dB under the wanted line, which moves
+# compression and CIM3 by under 0.2 dB; the LO leakage, a small line, takes 300 ns (the residue
+# falls to -86 dBc; -72 dBc after 200 ns, -79 dBc after 250 ns; nominal transients at
+# typical). The step is set by the trapezoidal rule's error control (7-8 ps at the 0 dBm
+# drive); the 40 ps ceiling only bounds it while nothing moves.
+T_SETTLE = 200e-9
+T_SETTLE_LO = 300e-9
+T_WINDOW = 500e-9
+T_STEP = 40e-12
 CONFIG = os.path.join("signoff", "arbtx915.toml")
 # Full scale of the baseband: 0.2 V a leg (architecture, section 2); no bench drives above it.
 FULL_SCALE = 0.2
@@ -103,9 +109,10 @@ def frontend_deck(title, a_leg, saves, control, t_on="0", v_start="{vdd}", t_ram
         ".end", ""])
 
 
-def transient(name, a_leg, nodes, folder=None):
-    """One front-end transient from the operating point at leg amplitude a_leg; returns
-    node -> (freqs, spectrum) of the last 500 ns and the raw vectors."""
+def transient(name, a_leg, nodes, folder=None, settle=T_SETTLE):
+    """One front-end transient from the operating point at leg amplitude a_leg, settle seconds
+    and the 500 ns window; returns node -> (freqs, spectrum) of the window and the raw
+    vectors."""
     if a_leg > FULL_SCALE * (1 + 1e-9):
         raise measure.AboveFullScale("a = %.4g V a leg is above full scale %.3g V"
                                      % (a_leg, FULL_SCALE))
@@ -113,7 +120,7 @@ def transient(name, a_leg, nodes, folder=None):
     raw = name + ".raw"
     saved = nodes + [n for n in (BIAS_PROBE,) if n not in nodes]
     deck = frontend_deck(name, a_leg, saved,
-                         "tran %g %g 0 %g\nwrite %s %s" % (T_STEP, T_STOP, T_STEP, raw,
+                         "tran %g %g 0 %g\nwrite %s %s" % (T_STEP, settle + T_WINDOW, T_STEP, raw,
                                                           " ".join(saved)))
     ngrun.run(deck, folder, name, expect=[raw])
     vec = rawfile.read_vectors(os.path.join(folder, raw), ["time"] + saved)
@@ -209,7 +216,7 @@ def cim3():
 def lo():
     """LO leakage at the typical 0 dBm drive, one mismatch sample a run."""
     d = drive_params()
-    spec, _ = transient("lo", d["a_0dbm"], ["v(ant)"])
+    spec, _ = transient("lo", d["a_0dbm"], ["v(ant)"], settle=T_SETTLE_LO)
     fr, X = spec["v(ant)"]
     _say("lo_leak_dbc", measure.lo_leak_dbc(fr, X, F_LO, F_BB))
     _say("pout_dbm", spectrum.dbm(_line(spec, "v(ant)", F_WANTED)))
@@ -236,9 +243,9 @@ def stress():
     raw = "stress.raw"
     # Power-up from zero (uic) with a 200 ns supply ramp, the bias settled by 1000 ns (at
     # slow_cold the core starts about 250 ns after the ramp, vlob 250 ns later), then
-    # full-scale baseband and the LO.
+    # full-scale baseband and the LO for 200 ns of settling and the 500 ns window.
     deck = frontend_deck("stress", d["a_full"], saves,
-                         "tran %g 1800n 0 %g uic\nwrite %s %s" % (T_STEP, T_STEP, raw,
+                         "tran %g 1700n 0 %g uic\nwrite %s %s" % (T_STEP, T_STEP, raw,
                                                              " ".join(saves)),
                          t_on="1000n", v_start="0", t_ramp="200n")
     ngrun.run(deck, folder, "stress", expect=[raw])

@@ -5,7 +5,7 @@ arbtx915 fn: the whole front end from power-up, at the 0 dBm drive
 * settles 250 ns later)
 * (vlob is printed at LO start and as its mean over the window, one whole period of the 2 MHz
 * tone, which vlob follows through bbcm by design: the two agree within 1 %, design review R11);
-* then LO and baseband run, 300 ns settle and a coherent 500 ns window is written.
+* then LO and baseband run, 200 ns settle and a coherent 500 ns window is written.
 * The post-run measurement prints the 916 MHz line's margin over every other line from 900 to
 * 932 MHz (fn.wanted_margin_db) and the output lines.
 .include cells/arbtx915.sp
@@ -20,12 +20,12 @@ arbtx915 fn: the whole front end from power-up, at the 0 dBm drive
 .save v(ant) v(arec) v(xdut.vlob) i(vsup) v(xdut.xbias.sr)
 .control
 set filetype=binary
-tran 10p 1800n 0 10p uic
+tran 40p 1700n 0 40p uic
 meas tran vlob_lo_start_v find v(xdut.vlob) at=1000n
-meas tran vlob_window_v avg v(xdut.vlob) from=1300n to=1800n
+meas tran vlob_window_v avg v(xdut.vlob) from=1200n to=1700n
 let vlob_shift_pct = 100*abs(vlob_window_v - vlob_lo_start_v)/vlob_lo_start_v
 echo "vlob_shift_pct = $&vlob_shift_pct"
-meas tran idd_drive_a avg i(vsup) from=1300n to=1800n
+meas tran idd_drive_a avg i(vsup) from=1200n to=1700n
 let idd_drive_ma = -1000*idd_drive_a
 echo "idd_drive_ma = $&idd_drive_ma"
 write fn.raw v(ant) v(arec) v(xdut.xbias.sr)

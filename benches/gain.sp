@@ -1,5 +1,5 @@
 arbtx915 gain: small-signal conversion gain at 916 MHz
-* From the operating point, baseband at P_av = -30 dBm (10 mV a leg) and the LO; 300 ns settle and
+* From the operating point, baseband at P_av = -30 dBm (10 mV a leg) and the LO; 200 ns settle and
 * a coherent 500 ns window. The post-run measurement prints gain_db (916 MHz into 50 ohm over the
 * available power of the four baseband legs) and the per-stage figures of design review R1:
 * the mixer's v_rf/a, the cascode's gain rf -> ld1, the driver's ld1 -> antenna.
@@ -15,7 +15,7 @@ arbtx915 gain: small-signal conversion gain at 916 MHz
 .save v(ant) v(arec) v(xdut.rf) v(ld1) v(xdut.xdrv.g3) v(lout) v(xdut.xbias.sr)
 .control
 set filetype=binary
-tran 10p 800n 0 10p
+tran 40p 700n 0 40p
 write gain.raw v(ant) v(arec) v(xdut.rf) v(ld1) v(xdut.xdrv.g3) v(lout) v(xdut.xbias.sr)
 .endc
 .end

@@ -13,7 +13,7 @@ arbtx915 iq: quiescent supply current, LO running, no baseband
 .include benches/lib/frontend.sp
 .save i(vsup)
 .control
-tran 10p 400n 0 20p
+tran 40p 400n 0 40p
 meas tran isup_avg_a avg i(vsup) from=200n to=400n
 let idd_ma = -1000*isup_avg_a
 echo "idd_ma = $&idd_ma"

@@ -56,9 +56,13 @@ Cterm_rf tr 0 1u
 * Port 2: the 50 ohm antenna (the rfout bond wire is in the board harness; ant is at 0 V DC).
 V2 ant 0 dc 0 ac 0 portnum 2 z0 50
 
-* The running state of the self-biased bias loop, as a hint to the operating point (pg one PMOS
-* V_SG below vdd, ng one thick-oxide NMOS V_GS above vss, sn at vss).
-.nodeset v(xbias.pg)={vdd-0.6} v(xbias.ng)=0.75 v(xbias.sn)=0
+* The running state of every node of the self-biased loops, as a hint to the operating point
+* (near their slow_cold values: pg 0.7 V under vdd, ng 0.78 V, 50 mV across RB, vrep and vlob
+* 0.88 V, the vlob buffer's a and y 0.6 V, xo 0.9 V). With hints on pg, ng and sn alone the
+* operating point at slow_cold converged only through ngspice's transient fallback
+* (design review F4).
+.nodeset v(xbias.pg)={vdd-0.7} v(xbias.ng)=0.78 v(xbias.sn)=0 v(xbias.sr)=0.05 v(xbias.vrep)=0.88
++ v(vlob)=0.88 v(xbias.y)=0.6 v(xbias.a)=0.6 v(xbias.xo)=0.9
 
 .csparam Rbase=50
 

@@ -33,9 +33,13 @@ Xslow vslow bbv su_chip
 * falls back to the zero state (which the check below reports).
 .options itl1=1000
 
-* The running state, as a hint to the operating point (pg one PMOS V_SG below vdd, ng one
-* thick-oxide NMOS V_GS above vss, sn at vss).
-.nodeset v(xfast.xb.pg)={vdd-0.6} v(xfast.xb.ng)=0.75 v(xfast.xb.sn)=0
+* The running state of every node of the self-biased loops, as a hint to the operating point
+* (near their slow_cold values: pg 0.7 V under vdd, ng 0.78 V, 50 mV across RB, vrep and vlob
+* 0.88 V, the vlob buffer's a and y 0.6 V, xo 0.9 V). With hints on pg, ng and sn alone the
+* operating point at slow_cold converged only through ngspice's transient fallback
+* (design review F4).
+.nodeset v(xfast.xb.pg)={vdd-0.7} v(xfast.xb.ng)=0.78 v(xfast.xb.sn)=0 v(xfast.xb.sr)=0.05 v(xfast.xb.vrep)=0.88
++ v(xfast.vlob)=0.88 v(xfast.xb.y)=0.6 v(xfast.xb.a)=0.6 v(xfast.xb.xo)=0.9
 
 .control
 op
