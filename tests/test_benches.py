@@ -63,7 +63,7 @@ def test_a_bias_in_its_zero_state_is_refused():
 
 def test_command_decks_take_the_configurations_options(tmp_path):
     assert benches.spice_options(os.path.join(ROOT, "signoff", "arbtx915.toml")) \
-        .startswith(".options method=gear")
+        .startswith(".options method=trap")
     cfg = tmp_path / "c.toml"
     cfg.write_text("[library]\ncells = []\n")
     with pytest.raises(benches.BenchError):
