@@ -18,9 +18,6 @@ import numpy as np
 
 from . import measure, netlist, ngrun, rawfile, spectrum
 
-F_LO = 914e6
-F_BB = 2e6
-F_WANTED = F_LO + F_BB
 # Transient: settling and a coherent 500 ns window (architecture, section 6: at most 300 ns of
 # settling). 200 ns leaves what is still settling 72 dB under the wanted line, which moves
 # compression and CIM3 by under 0.2 dB; the LO leakage, a small line, takes 300 ns (the residue
@@ -31,6 +28,9 @@ T_SETTLE = 200e-9
 T_SETTLE_LO = 300e-9
 T_WINDOW = 500e-9
 T_STEP = 40e-12
+# The spur run (baseband at a DC offset): a window of 100 LO periods, sampled 48 times a period.
+CW_PERIODS = 100
+CW_SAMPLES = 48
 CONFIG = os.path.join("signoff", "arbtx915.toml")
 # Full scale of the baseband: 0.2 V a leg (architecture, section 2); no bench drives above it.
 FULL_SCALE = 0.2
@@ -58,18 +58,32 @@ def _note(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def drive_params(root="."):
-    """The drive levels of benches/lib/drive.sp (a_0dbm, a_ss, a_full), in volts."""
-    path = os.path.join(root, "benches", "lib", "drive.sp")
+def _lib_params(name, keys, root="."):
+    """The numeric .param lines of benches/lib/NAME.sp; each of keys must be there."""
+    path = os.path.join(root, "benches", "lib", name)
     vals = {}
     with open(path) as f:
         for line in f:
             m = re.match(r"\s*\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)
             if m:
                 vals[m.group(1).lower()] = float(m.group(2))
-    for k in ("a_0dbm", "a_ss", "a_full"):
+    for k in keys:
         if k not in vals:
             raise BenchError("%s has no .param %s" % (path, k))
+    return vals, path
+
+
+def channel(root="."):
+    """(f_lo, f_bb) in Hz from benches/lib/channel.sp, the one place that sets them."""
+    vals, path = _lib_params("channel.sp", ("f_lo", "f_bb"), root)
+    if not (vals["f_lo"] > 0 and vals["f_bb"] > 0):
+        raise BenchError("%s: f_lo and f_bb must be positive" % path)
+    return vals["f_lo"], vals["f_bb"]
+
+
+def drive_params(root="."):
+    """The drive levels of benches/lib/drive.sp (a_0dbm, a_ss, a_full), in volts."""
+    vals, path = _lib_params("drive.sp", ("a_0dbm", "a_ss", "a_full"), root)
     if vals["a_full"] != FULL_SCALE:
         raise BenchError("%s gives full scale %.4g V, not the specification's %.3g V"
                          % (path, vals["a_full"], FULL_SCALE))
@@ -85,9 +99,17 @@ def spice_options(config=CONFIG):
     return ".options " + opts
 
 
-def frontend_deck(title, a_leg, saves, control, t_on="0", v_start="{vdd}", t_ramp="1n"):
-    """A deck of the whole front end from benches/lib/frontend.sp."""
+def frontend_deck(title, a_leg, saves, control, t_on="0", v_start="{vdd}", t_ramp="1n",
+                  dc_baseband=False):
+    """A deck of the whole front end from benches/lib/frontend.sp, at the channel of
+    benches/lib/channel.sp; with dc_baseband the baseband sits at a DC offset (I = a_leg,
+    Q = 0: the same envelope as the tone, with the LO's harmonics the only lines made)."""
     root = os.getcwd()
+    if dc_baseband:
+        f_lo, _ = channel(root)
+        freq = [".param f_lo = %.12g" % f_lo, ".param f_bb = 0"]
+    else:
+        freq = [".include %s/benches/lib/channel.sp" % root]
     return "\n".join([
         "arbtx915 %s" % title,
         ".include %s" % _env("SIGNOFF_HEADER"),
@@ -98,7 +120,7 @@ def frontend_deck(title, a_leg, saves, control, t_on="0", v_start="{vdd}", t_ram
         ".param lo_amp = 0.35",
         ".param t_on = %s" % t_on,
         ".param v_start = %s" % v_start,
-        ".param t_ramp = %s" % t_ramp,
+        ".param t_ramp = %s" % t_ramp] + freq + [
         ".include %s/benches/lib/frontend.sp" % root,
         spice_options(),
         ".save %s" % " ".join(saves),
@@ -109,23 +131,30 @@ def frontend_deck(title, a_leg, saves, control, t_on="0", v_start="{vdd}", t_ram
         ".end", ""])
 
 
-def transient(name, a_leg, nodes, folder=None, settle=T_SETTLE):
+def transient(name, a_leg, nodes, folder=None, settle=T_SETTLE, dc_baseband=False):
     """One front-end transient from the operating point at leg amplitude a_leg, settle seconds
-    and the 500 ns window; returns node -> (freqs, spectrum) of the window and the raw
-    vectors."""
+    and the coherent window; returns node -> (freqs, spectrum) of the window and the raw
+    vectors. The window is 500 ns (2 MHz bins); with dc_baseband it is 100 LO periods (bins
+    f_lo/100 apart, sampled at 48 f_lo), as only the LO must be coherent."""
     if a_leg > FULL_SCALE * (1 + 1e-9):
         raise measure.AboveFullScale("a = %.4g V a leg is above full scale %.3g V"
                                      % (a_leg, FULL_SCALE))
     folder = folder or _env("SIGNOFF_DIR")
     raw = name + ".raw"
     saved = nodes + [n for n in (BIAS_PROBE,) if n not in nodes]
+    f_lo, f_bb = channel()
+    if dc_baseband:
+        tones, t_len, fs = (f_lo,), CW_PERIODS / f_lo, CW_SAMPLES * f_lo
+    else:
+        tones, t_len, fs = (f_lo, f_bb), T_WINDOW, 40e9
     deck = frontend_deck(name, a_leg, saved,
-                         "tran %g %g 0 %g\nwrite %s %s" % (T_STEP, settle + T_WINDOW, T_STEP, raw,
-                                                          " ".join(saved)))
+                         "tran %g %g 0 %g\nwrite %s %s" % (T_STEP, settle + t_len, T_STEP, raw,
+                                                          " ".join(saved)),
+                         dc_baseband=dc_baseband)
     ngrun.run(deck, folder, name, expect=[raw])
     vec = rawfile.read_vectors(os.path.join(folder, raw), ["time"] + saved)
-    check_bias_running(vec["time"], vec[BIAS_PROBE], name)
-    spec = {n: spectrum.spectrum(vec["time"], vec[n]) for n in nodes}
+    check_bias_running(vec["time"], vec[BIAS_PROBE], name, t_len)
+    spec = {n: spectrum.spectrum(vec["time"], vec[n], tones, t_len, fs) for n in nodes}
     return spec, vec
 
 
@@ -134,11 +163,12 @@ def transient(name, a_leg, nodes, folder=None, settle=T_SETTLE):
 BIAS_PROBE = "v(xdut.xbias.sr)"
 
 
-def check_bias_running(t, v_sr, name):
+def check_bias_running(t, v_sr, name, t_len=T_WINDOW):
     """A failed operating point silently becomes a transient one, which can leave the
     self-biased loop in its zero state: refuse a run whose bias is not running over the
-    window."""
-    _, v = spectrum.window(t, v_sr)
+    window (the last t_len of the record)."""
+    t, v_sr = np.asarray(t, dtype=float), np.asarray(v_sr, dtype=float)
+    v = v_sr[t >= t[-1] - t_len]
     if float(np.min(v)) < 0.02:
         raise BenchError("%s: the bias is not running (%.3g V across RB)" % (name, np.min(v)))
 
@@ -149,12 +179,16 @@ def _line(spec, node, f):
 
 
 def comp():
-    """Compression at the drive for pout_lin_dbm of linear output (design review R5, R7, R10)."""
+    """Compression at the drive for pout_lin_dbm of linear output (design review R5, R7), the
+    harmonics at the antenna there (first-cut review F1), and the largest spur under the same
+    drive (R10, F2)."""
     d = drive_params()
+    f_lo, f_bb = channel()
+    f_w = f_lo + f_bb
     target = float(_env("SIGNOFF_POUT_LIN_DBM"))
     nodes = ["v(ant)", "v(xdut.xcas.d1)", "v(ls1)"]
     ss, _ = transient("comp_ss", d["a_ss"], nodes[:1])
-    g_ss = measure.gain_db(_line(ss, "v(ant)", F_WANTED), d["a_ss"])
+    g_ss = measure.gain_db(_line(ss, "v(ant)", f_w), d["a_ss"])
     # Linear output P_lin = G_ss + P_av, so the drive is P_av = P_lin - G_ss.
     p_av = target - g_ss
     a = math.sqrt(100.0 * 1e-3 * 10 ** (p_av / 10))
@@ -164,25 +198,35 @@ def comp():
         raise measure.AboveFullScale("comp: the drive for %.2f dBm linear is %.4g V a leg, "
                                      "above full scale %.3g V" % (target, a, FULL_SCALE))
     big, vec = transient("comp_large", a, nodes)
-    v_out = _line(big, "v(ant)", F_WANTED)
+    v_out = _line(big, "v(ant)", f_w)
     g_large = measure.gain_db(v_out, a)
     _say("gain_ss_db", g_ss)
     _say("gain_large_db", g_large)
     _say("compression_db", measure.compression_db(g_ss, g_large))
     _say("pout_large_dbm", spectrum.dbm(v_out))
     fr, X = big["v(ant)"]
-    spur, f_spur = measure.largest_spur_dbc(fr, X, F_LO, F_BB)
-    _note("comp: largest spur %.1f dBc at %.1f MHz" % (spur, f_spur / 1e6))
-    _say("spur_dbc", spur)
+    _say("h2_dbc", measure.harmonic_dbc(fr, X, f_w, 2))
+    _say("h3_dbc", measure.harmonic_dbc(fr, X, f_w, 3))
     t = vec["time"]
-    win = t >= t[-1] - 500e-9
+    win = t >= t[-1] - T_WINDOW
     vds1 = (vec["v(xdut.xcas.d1)"] - vec["v(ls1)"])[win]
     _say("m1_vds_min_v", float(np.min(vds1)))
+    # Spurs: the same drive with the baseband at a DC offset (the same envelope), where the
+    # LO's harmonics are the only lines the chain makes, so that a line anywhere else, near
+    # the carrier too, is an oscillation (first-cut review F2).
+    cw, _ = transient("comp_cw", a, ["v(ant)"], dc_baseband=True)
+    fr, X = cw["v(ant)"]
+    spur, f_spur = measure.largest_spur_cw_dbc(fr, X, f_lo)
+    _note("comp: largest spur %.1f dBc at %.2f MHz (baseband at DC)" % (spur, f_spur / 1e6))
+    _say("spur_dbc", spur)
+    _say("spur_hz", f_spur)
 
 
 def cim3():
     """CIM3 at 0 dBm +- 0.1 dB output, found by a drive search (design review R6, R9)."""
     d = drive_params()
+    f_lo, f_bb = channel()
+    f_w = f_lo + f_bb
     nodes = ["v(ant)", "v(xdut.rf)", "v(xdut.xcas.g1)", "v(xdut.xdrv.g3)"]
     runs = {}
 
@@ -190,7 +234,7 @@ def cim3():
         k = len(runs)
         spec, _ = transient("cim3_%d" % k, a, nodes)
         runs[a] = spec
-        p = spectrum.dbm(_line(spec, "v(ant)", F_WANTED))
+        p = spectrum.dbm(_line(spec, "v(ant)", f_w))
         _note("cim3: a = %.5g V a leg gives %.3f dBm" % (a, p))
         return p
 
@@ -198,7 +242,7 @@ def cim3():
                               max_iter=4)
     spec = runs[a]
     fr, X = spec["v(ant)"]
-    c = measure.cim3_dbc(fr, X, F_LO, F_BB)
+    c = measure.cim3_dbc(fr, X, f_lo, f_bb)
     _note("cim3: wanted line at %.0f MHz, CIM3 at %.0f MHz"
           % (c["wanted_hz"] / 1e6, c["cim3_hz"] / 1e6))
     _say("cim3_dbc", c["cim3_dbc"])
@@ -207,19 +251,25 @@ def cim3():
     _say("drive_a_v", a)
     for node, name in (("v(xdut.rf)", "rf"), ("v(xdut.xcas.g1)", "g1"),
                        ("v(xdut.xdrv.g3)", "g3")):
-        w = _line(spec, node, F_WANTED)
+        w = _line(spec, node, f_w)
         # The 3 LO - BB line (2740 MHz) at the mixer output and at the class-AB gates of M1 and
         # M3, over the wanted line at the same node (design review R6).
-        _say("line2740_%s_dbc" % name, 20 * np.log10(_line(spec, node, 3 * F_LO - F_BB) / w))
+        _say("line2740_%s_dbc" % name, 20 * np.log10(_line(spec, node, 3 * f_lo - f_bb) / w))
 
 
 def lo():
-    """LO leakage at the typical 0 dBm drive, one mismatch sample a run."""
+    """LO leakage at the typical 0 dBm drive, one mismatch sample a run; the same record
+    gives the image (f_lo - f_bb) and the wanted line's margin over every other line from
+    900 to 932 MHz under mismatch."""
     d = drive_params()
+    f_lo, f_bb = channel()
     spec, _ = transient("lo", d["a_0dbm"], ["v(ant)"], settle=T_SETTLE_LO)
     fr, X = spec["v(ant)"]
-    _say("lo_leak_dbc", measure.lo_leak_dbc(fr, X, F_LO, F_BB))
-    _say("pout_dbm", spectrum.dbm(_line(spec, "v(ant)", F_WANTED)))
+    w = _line(spec, "v(ant)", f_lo + f_bb)
+    _say("lo_leak_dbc", measure.lo_leak_dbc(fr, X, f_lo, f_bb))
+    _say("image_dbc", 20 * np.log10(_line(spec, "v(ant)", f_lo - f_bb) / w))
+    _say("wanted_margin_db", measure.wanted_margin_db(fr, X, f_lo + f_bb))
+    _say("pout_dbm", spectrum.dbm(w))
 
 
 def stress():

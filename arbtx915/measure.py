@@ -62,7 +62,7 @@ def compression_db(g_ss_db, g_large_db):
                                                            "large-signal gain")
 
 
-def sideband(freqs, X, f_lo=914e6, f_bb=2e6):
+def sideband(freqs, X, f_lo, f_bb):
     """(wanted frequency, CIM3 frequency): the stronger of f_lo +- f_bb is
     the wanted line; CIM3 lies three baseband steps on the other side."""
     up = abs(line(freqs, X, f_lo + f_bb))
@@ -75,14 +75,14 @@ def sideband(freqs, X, f_lo=914e6, f_bb=2e6):
     return f_lo - f_bb, f_lo + 3 * f_bb
 
 
-def cim3_dbc(freqs, X, f_lo=914e6, f_bb=2e6):
+def cim3_dbc(freqs, X, f_lo, f_bb):
     """CIM3 relative to the wanted line: dict(wanted_hz, cim3_hz, cim3_dbc)."""
     fw, fc = sideband(freqs, X, f_lo, f_bb)
     return {"wanted_hz": fw, "cim3_hz": fc,
             "cim3_dbc": _db20(line(freqs, X, fc), line(freqs, X, fw), "CIM3")}
 
 
-def lo_leak_dbc(freqs, X, f_lo=914e6, f_bb=2e6):
+def lo_leak_dbc(freqs, X, f_lo, f_bb):
     """LO leakage (line at f_lo) relative to the wanted line, dBc."""
     fw, _ = sideband(freqs, X, f_lo, f_bb)
     return _db20(line(freqs, X, f_lo), line(freqs, X, fw), "LO leakage")
@@ -92,7 +92,7 @@ def _in(freqs, band):
     return (freqs >= band[0] - 1.0) & (freqs <= band[1] + 1.0)
 
 
-def wanted_margin_db(freqs, X, f_wanted=916e6, band=(900e6, 932e6)):
+def wanted_margin_db(freqs, X, f_wanted, band=(900e6, 932e6)):
     """Wanted line in dB over the strongest other bin of the band
     (band edges included)."""
     freqs = np.asarray(freqs, dtype=float)
@@ -103,24 +103,41 @@ def wanted_margin_db(freqs, X, f_wanted=916e6, band=(900e6, 932e6)):
     return _db20(xw, np.max(np.abs(np.asarray(X)[others])), "wanted margin")
 
 
-def largest_spur_dbc(freqs, X, f_lo=914e6, f_bb=2e6, band=(0.1e9, 5e9),
-                     n_max=15):
-    """Strongest bin of the band that is no product |m f_lo + n f_bb|
-    (m >= 0, |n| <= n_max), relative to the wanted line: (dBc, Hz)."""
+def largest_spur_cw_dbc(freqs, X, f_carrier, band=(0.1e9, 5e9)):
+    """Strongest bin of the band that is no harmonic m f_carrier (m >= 0)
+    of a single carrier, relative to the carrier's line: (dBc, Hz).
+
+    For a record of the chain driven with the baseband held at a DC offset,
+    in which the carrier (the LO) and its harmonics are the only lines the
+    circuit makes: any other line is an oscillation or a spur, wherever it
+    falls. A line between bins leaks into its neighbours and is read there
+    (within 3.9 dB with a rectangular window)."""
     freqs = np.asarray(freqs, dtype=float)
     X = np.asarray(X)
-    fw, _ = sideband(freqs, X, f_lo, f_bb)
+    carrier = line(freqs, X, f_carrier)
+    df = freqs[1] - freqs[0]
+    ratio = f_carrier / df
+    if abs(ratio - round(ratio)) > 1e-6 * ratio:
+        raise MeasureError("the carrier %.6g Hz is not on the bin grid of "
+                           "%.6g Hz" % (f_carrier, df))
     cand = _in(freqs, band)
-    m_top = int(band[1] // f_lo) + 2
-    for m in range(m_top + 1):
-        for n in range(-n_max, n_max + 1):
-            cand &= np.abs(freqs - abs(m * f_lo + n * f_bb)) > 1.0
+    cand &= np.abs(freqs / f_carrier - np.round(freqs / f_carrier)) \
+        * f_carrier > 1.0
     if not np.any(cand):
         raise MeasureError("no bin left in the band %r after removing the "
-                           "mixing products" % (band,))
+                           "carrier's harmonics" % (band,))
     idx = np.flatnonzero(cand)
     k = idx[np.argmax(np.abs(X[idx]))]
-    return _db20(X[k], line(freqs, X, fw), "largest spur"), float(freqs[k])
+    return _db20(X[k], carrier, "largest spur"), float(freqs[k])
+
+
+def harmonic_dbc(freqs, X, f_wanted, order):
+    """The order-th harmonic of the wanted line relative to it, dBc."""
+    if int(order) != order or order < 2:
+        raise MeasureError("harmonic order must be a whole number >= 2, "
+                           "is %r" % (order,))
+    return _db20(line(freqs, X, order * f_wanted), line(freqs, X, f_wanted),
+                 "harmonic %d" % order)
 
 
 def worst(values, kind):

@@ -12,9 +12,6 @@ import numpy as np
 
 from . import benches, measure, rawfile, sparams, spectrum
 
-F_LO = 914e6
-F_BB = 2e6
-
 
 def _dir():
     d = os.environ.get("SIGNOFF_DIR")
@@ -46,8 +43,10 @@ def _param(name):
 
 
 def _spectrum(raw, node):
+    """Spectrum of the last 500 ns of a node, refused unless the LO and the baseband of
+    benches/lib/channel.sp are coherent with the window."""
     v = rawfile.read_vectors(raw, ["time", node])
-    return spectrum.spectrum(v["time"], v[node])
+    return spectrum.spectrum(v["time"], v[node], benches.channel())
 
 
 def sp():
@@ -76,17 +75,18 @@ def fn():
     raw = os.path.join(_dir(), "fn.raw")
     _bias_running(raw)
     a = _drive(raw)
+    f_lo, f_bb = benches.channel()
     f, X = _spectrum(raw, "v(ant)")
-    w = spectrum.dbm(abs(spectrum.line(f, X, 916e6)))
-    _say("wanted_margin_db", measure.wanted_margin_db(f, X))
+    w = spectrum.dbm(abs(spectrum.line(f, X, f_lo + f_bb)))
+    _say("wanted_margin_db", measure.wanted_margin_db(f, X, f_lo + f_bb))
     _say("pout_dbm", w)
-    _say("gain_at_drive_db", measure.gain_db(abs(spectrum.line(f, X, 916e6)), a))
-    c = measure.cim3_dbc(f, X, F_LO, F_BB)
+    _say("gain_at_drive_db", measure.gain_db(abs(spectrum.line(f, X, f_lo + f_bb)), a))
+    c = measure.cim3_dbc(f, X, f_lo, f_bb)
     _note("fn: wanted line at %.0f MHz, CIM3 at %.0f MHz" % (c["wanted_hz"] / 1e6,
                                                             c["cim3_hz"] / 1e6))
     _say("cim3_dbc", c["cim3_dbc"])
-    _say("lo_leak_dbc", measure.lo_leak_dbc(f, X, F_LO, F_BB))
-    _say("image_dbc", spectrum.dbm(abs(spectrum.line(f, X, 912e6))) - w)
+    _say("lo_leak_dbc", measure.lo_leak_dbc(f, X, f_lo, f_bb))
+    _say("image_dbc", spectrum.dbm(abs(spectrum.line(f, X, f_lo - f_bb))) - w)
 
 
 def _bias_running(raw):
@@ -103,10 +103,11 @@ def gain():
     raw = os.path.join(_dir(), "gain.raw")
     _bias_running(raw)
     a = _drive(raw)
+    f_lo, f_bb = benches.channel()
     amp = {}
     for node in ("v(ant)", "v(xdut.rf)", "v(ld1)", "v(xdut.xdrv.g3)", "v(lout)"):
         f, X = _spectrum(raw, node)
-        amp[node] = abs(spectrum.line(f, X, 916e6))
+        amp[node] = abs(spectrum.line(f, X, f_lo + f_bb))
     _say("gain_db", measure.gain_db(amp["v(ant)"], a))
     _say("mixer_vrf_over_a", amp["v(xdut.rf)"] / a)
     _say("cascode_gain_db", 20 * np.log10(amp["v(ld1)"] / amp["v(xdut.rf)"]))

@@ -6,6 +6,12 @@ with a rectangular window: with t_len = 500 ns the bins are 2 MHz apart and
 the LO (914 MHz), the wanted line (916 MHz) and CIM3 (908 MHz) fall on bins.
 Amplitudes are one-sided peak values: a*cos(2*pi*f*t + phi) on a bin gives
 a*exp(j*phi') there.
+
+A rectangular window is exact only for lines that the window holds a whole
+number of periods of; any other line leaks into every bin. So a spectrum is
+taken only for a record whose tones (the LO and the baseband: every line of
+the chain is a product m f_lo + n f_bb of them) are all coherent with the
+window; otherwise it is refused.
 """
 
 import numpy as np
@@ -45,9 +51,29 @@ def window(t, v, t_len=500e-9, fs=40e9):
     return tu, spline(tu)
 
 
-def spectrum(t, v, t_len=500e-9, fs=40e9):
+def coherent(tones, t_len):
+    """Raises SpectrumError unless the window t_len holds a whole number of
+    periods of every tone (Hz; 0 for DC is allowed)."""
+    tones = list(tones)
+    if not tones:
+        raise SpectrumError("no tones given: coherence cannot be checked")
+    for f in tones:
+        f = float(f)
+        if not np.isfinite(f) or f < 0:
+            raise SpectrumError("tone %r Hz is not a frequency" % (f,))
+        periods = f * t_len
+        if abs(periods - round(periods)) > 1e-6 * max(1.0, periods):
+            raise SpectrumError("the %.6g s window holds %.6g periods of the "
+                                "%.6g Hz tone, not a whole number: its "
+                                "lines would leak into every bin"
+                                % (t_len, periods, f))
+
+
+def spectrum(t, v, tones, t_len=500e-9, fs=40e9):
     """One-sided spectrum of the last t_len of the record: (freqs in Hz,
-    complex peak phasors in the unit of v)."""
+    complex peak phasors in the unit of v). tones are the frequencies the
+    record is made of (f_lo, f_bb); each must be coherent with the window."""
+    coherent(tones, t_len)
     tu, vu = window(t, v, t_len, fs)
     n = len(vu)
     X = np.fft.rfft(vu) / n

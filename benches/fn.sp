@@ -16,6 +16,7 @@ arbtx915 fn: the whole front end from power-up, at the 0 dBm drive
 .param t_on = 1000n
 .param v_start = 0
 .param t_ramp = 200n
+.include benches/lib/channel.sp
 .include benches/lib/frontend.sp
 .save v(ant) v(arec) v(xdut.vlob) i(vsup) v(xdut.xbias.sr)
 .control

@@ -11,6 +11,7 @@ arbtx915 gain: small-signal conversion gain at 916 MHz
 .param t_on = 0
 .param v_start = {vdd}
 .param t_ramp = 1n
+.include benches/lib/channel.sp
 .include benches/lib/frontend.sp
 .save v(ant) v(arec) v(xdut.rf) v(ld1) v(xdut.xdrv.g3) v(lout) v(xdut.xbias.sr)
 .control

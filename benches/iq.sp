@@ -10,6 +10,7 @@ arbtx915 iq: quiescent supply current, LO running, no baseband
 .param t_on = 0
 .param v_start = {vdd}
 .param t_ramp = 1n
+.include benches/lib/channel.sp
 .include benches/lib/frontend.sp
 .save i(vsup)
 .control

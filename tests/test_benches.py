@@ -68,3 +68,26 @@ def test_command_decks_take_the_configurations_options(tmp_path):
     cfg.write_text("[library]\ncells = []\n")
     with pytest.raises(benches.BenchError):
         benches.spice_options(str(cfg))
+
+
+def test_the_channel_comes_from_one_file(tmp_path):
+    assert benches.channel(ROOT) == (914e6, 2e6)
+    lib = tmp_path / "benches" / "lib"
+    lib.mkdir(parents=True)
+    (lib / "channel.sp").write_text(".param f_lo = 914e6\n")
+    with pytest.raises(benches.BenchError):
+        benches.channel(str(tmp_path))
+    (lib / "channel.sp").write_text(".param f_lo = 914e6\n.param f_bb = 0\n")
+    with pytest.raises(benches.BenchError):
+        benches.channel(str(tmp_path))
+
+
+def test_every_front_end_deck_takes_the_channel_file():
+    # The decks set no frequency of their own: frontend.sp reads f_lo and f_bb from
+    # channel.sp, which each deck includes just before it.
+    for deck in ("fn", "gain", "iq"):
+        text = open(os.path.join(ROOT, "benches", deck + ".sp")).read()
+        assert ".include benches/lib/channel.sp\n.include benches/lib/frontend.sp" in text
+        assert "914" not in text and "f_lo =" not in text
+    front = open(os.path.join(ROOT, "benches", "lib", "frontend.sp")).read()
+    assert ".param f_lo" not in front and ".param f_bb" not in front

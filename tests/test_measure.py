@@ -6,8 +6,9 @@ import math
 import numpy as np
 import pytest
 
+from arbtx915.spectrum import spectrum
 from arbtx915.measure import (AboveFullScale, MeasureError, NoConvergence,
-                              find_drive, largest_spur_dbc, stress,
+                              find_drive, harmonic_dbc, largest_spur_cw_dbc, stress,
                               wanted_margin_db, worst)
 
 
@@ -178,27 +179,72 @@ BASE = {916e6: 1.0, 908e6: 0.01, 914e6: 0.003}
 ])
 def test_wanted_margin(f_spur, amp, want):
     X = spectrum_with({**BASE, f_spur: amp})
-    assert wanted_margin_db(F, X) == pytest.approx(want, abs=1e-9)
+    assert wanted_margin_db(F, X, 916e6) == pytest.approx(want, abs=1e-9)
 
 
-@pytest.mark.parametrize("extra,want_db,want_f", [
-    ({1500e6: 0.003, 1860e6: 0.001}, 20 * math.log10(0.003), 1500e6),
-    ({1500e6: 0.001, 1860e6: 0.003}, 20 * math.log10(0.003), 1860e6),
-    ({1500e6: 0.003, 4999e6 - 1e6: 0.01}, -40.0, 4998e6),
-])
-def test_largest_spur_ignores_mixing_products(extra, want_db, want_f):
-    lines = {**BASE, **extra}
-    lines[2738e6] = 0.1        # 3 f_lo - 2 f_bb: a mixing product
-    lines[1858e6] = 0.2        # 2 f_lo + 15 f_bb: the last product kept out
-    lines[4570e6 + 30e6] = 0.3  # 5 f_lo + 15 f_bb
-    lines[5.2e9] = 0.5         # out of the band
-    lines[50e6] = 0.5          # out of the band
-    dbc, f = largest_spur_dbc(F, spectrum_with(lines))
-    assert dbc == pytest.approx(want_db, abs=1e-9)
-    assert f == want_f
+# spurs on the DC-baseband record (first-cut review F2) ------------------------
+
+F_LO = 914e6
 
 
-def test_largest_spur_relative_to_lower_sideband():
-    lines = {912e6: 0.5, 920e6: 0.01, 1500e6: 0.005}
-    dbc, f = largest_spur_dbc(F, spectrum_with(lines))
-    assert (dbc, f) == (pytest.approx(-40.0, abs=1e-9), 1500e6)
+def cw_record(extra, t_len=100 / F_LO, fs=48 * F_LO, seed=3):
+    """A carrier at F_LO with its harmonics (the only lines the chain makes with the
+    baseband at DC) plus extra {Hz: peak amplitude} lines, on an ngspice-like grid."""
+    rng = np.random.default_rng(seed)
+    t = np.concatenate([[0.0], np.cumsum(rng.uniform(2e-12, 8e-12, 60000))])
+    t = t[t <= 300e-9]
+    v = np.cos(2 * np.pi * F_LO * t) + 0.18 * np.cos(2 * np.pi * 2 * F_LO * t + 0.3) \
+        + 0.17 * np.cos(2 * np.pi * 3 * F_LO * t + 1.1)
+    for f, amp in extra.items():
+        v = v + amp * np.cos(2 * np.pi * f * t + 0.5)
+    return spectrum(t, v, (F_LO,), t_len, fs)
+
+
+@pytest.mark.parametrize("f_osc", [921e6, 2749e6, 1500e6, 4.5e9])
+def test_an_oscillation_at_minus_10_dbc_is_reported_wherever_it_falls(f_osc):
+    # 921 and 2749 MHz sit 7 MHz from an LO harmonic, where the tone record's spur figure
+    # passed over every bin; off the bin grid a rectangular window reads a line at most
+    # 3.9 dB low.
+    f, X = cw_record({f_osc: 10 ** (-10 / 20)})
+    dbc, f_at = largest_spur_cw_dbc(f, X, F_LO)
+    assert -14.0 < dbc < -9.5
+    assert abs(f_at - f_osc) < F_LO / 100
+
+
+def test_the_carriers_harmonics_are_no_spur():
+    # 164 and 285 bins of f_lo/100: on the grid, so read exactly
+    f, X = cw_record({164 * F_LO / 100: 10 ** (-60 / 20), 285 * F_LO / 100: 10 ** (-70 / 20)})
+    dbc, f_at = largest_spur_cw_dbc(f, X, F_LO)
+    assert dbc == pytest.approx(-60.0, abs=0.05)
+    assert f_at == pytest.approx(164 * F_LO / 100, abs=1.0)
+
+
+@pytest.mark.parametrize("lines,want_f", [
+    ({1508.1e6: 0.003, 1983.38e6: 0.001}, 1508.1e6),
+    ({1508.1e6: 0.001, 1983.38e6: 0.003}, 1983.38e6)])
+def test_the_largest_spur_in_both_orders(lines, want_f):
+    F2 = np.arange(0, 20e9, F_LO / 100)
+    X = np.full(len(F2), 1e-9, dtype=complex)
+    X[100] = 1.0                       # the carrier
+    X[200] = 0.5                       # its second harmonic: excluded
+    for fx, amp in lines.items():
+        X[int(round(fx / (F_LO / 100)))] = amp
+    dbc, f_at = largest_spur_cw_dbc(F2, X, F_LO)
+    assert dbc == pytest.approx(20 * math.log10(0.003), abs=1e-9)
+    assert f_at == pytest.approx(want_f, abs=F_LO / 200)
+
+
+def test_a_carrier_off_the_grid_fails():
+    F2 = np.arange(0, 20e9, 2e6)
+    X = np.ones(len(F2), dtype=complex)
+    with pytest.raises(Exception):
+        largest_spur_cw_dbc(F2, X, 915e6)
+
+
+@pytest.mark.parametrize("order,amp", [(2, 0.18), (3, 0.05)])
+def test_harmonic_of_the_wanted_line(order, amp):
+    X = spectrum_with({916e6: 0.5, order * 916e6: amp, 5 * 916e6: 0.3})
+    assert harmonic_dbc(F, X, 916e6, order) == pytest.approx(
+        20 * math.log10(amp / 0.5), abs=1e-9)
+    with pytest.raises(MeasureError):
+        harmonic_dbc(F, X, 916e6, 1)

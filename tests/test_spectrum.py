@@ -47,7 +47,7 @@ def test_spectrum_of_known_tones_on_nonuniform_grid():
     t = nonuniform_time()
     v = 0.3 + 0.5 * np.cos(2 * np.pi * 916e6 * t + 0.7) \
         - 0.02 * np.sin(2 * np.pi * 908e6 * t)
-    f, X = spectrum(t, v)
+    f, X = spectrum(t, v, (F_LO, F_BB))
     assert f[1] - f[0] == pytest.approx(2e6)
     assert line(f, X, 0.0) == pytest.approx(0.3, abs=1e-6)
     assert abs(line(f, X, 916e6)) == pytest.approx(0.5, rel=1e-5)
@@ -71,12 +71,12 @@ def test_window_takes_the_last_500_ns():
 def test_short_record_fails():
     t = np.linspace(0, 400e-9, 4001)
     with pytest.raises(SpectrumError, match="shorter"):
-        spectrum(t, np.sin(t))
+        spectrum(t, np.sin(t), (F_LO, F_BB))
 
 
 def test_off_bin_frequency_fails():
     t = np.linspace(0, 600e-9, 60001)
-    f, X = spectrum(t, np.cos(2 * np.pi * 916e6 * t))
+    f, X = spectrum(t, np.cos(2 * np.pi * 916e6 * t), (F_LO, F_BB))
     with pytest.raises(SpectrumError, match="not on a bin"):
         line(f, X, 915e6)
     with pytest.raises(SpectrumError, match="not on a bin"):
@@ -90,16 +90,16 @@ def test_cubic_term_gives_closed_form_compression_and_cim3(k):
     g = 3.0
     results = {}
     for amp in (a_ss, a):
-        f, X = spectrum(t, cubic_tx(t, amp, k, gain=g, leak=0.01))
+        f, X = spectrum(t, cubic_tx(t, amp, k, gain=g, leak=0.01), (F_LO, F_BB))
         results[amp] = (f, X)
     f, X = results[a]
     # fundamental a (1 - 3 k a^2 / 4); third harmonic of I and Q k a^3/4
     fund = a * (1 - 3 * k * a * a / 4)
-    c = cim3_dbc(f, X)
+    c = cim3_dbc(f, X, F_LO, F_BB)
     assert c["wanted_hz"] == 916e6 and c["cim3_hz"] == 908e6
     want_cim3 = 20 * np.log10(abs(k) * a ** 3 / 4 / fund)
     assert c["cim3_dbc"] == pytest.approx(want_cim3, abs=0.01)
-    assert lo_leak_dbc(f, X) == pytest.approx(
+    assert lo_leak_dbc(f, X, F_LO, F_BB) == pytest.approx(
         20 * np.log10(0.01 / (g * fund)), abs=0.01)
     g_large = gain_db(line(f, X, 916e6), a)
     g_ss = gain_db(line(*results[a_ss], 916e6), a_ss)
@@ -115,10 +115,10 @@ def test_cubic_term_gives_closed_form_compression_and_cim3(k):
 def test_negated_q_moves_cim3_to_920_mhz():
     t = nonuniform_time()
     k, a = 3.3333, 0.2
-    f, X = spectrum(t, cubic_tx(t, a, k))
-    fn, Xn = spectrum(t, cubic_tx(t, a, k, q_sign=-1.0))
-    assert sideband(fn, Xn) == (912e6, 920e6)
-    c, cn = cim3_dbc(f, X), cim3_dbc(fn, Xn)
+    f, X = spectrum(t, cubic_tx(t, a, k), (F_LO, F_BB))
+    fn, Xn = spectrum(t, cubic_tx(t, a, k, q_sign=-1.0), (F_LO, F_BB))
+    assert sideband(fn, Xn, F_LO, F_BB) == (912e6, 920e6)
+    c, cn = cim3_dbc(f, X, F_LO, F_BB), cim3_dbc(fn, Xn, F_LO, F_BB)
     assert cn["wanted_hz"] == 912e6 and cn["cim3_hz"] == 920e6
     want = 20 * np.log10(k * a ** 3 / 4 / (a * (1 - 3 * k * a * a / 4)))
     assert cn["cim3_dbc"] == pytest.approx(want, abs=0.01)
@@ -130,10 +130,10 @@ def test_negated_q_moves_cim3_to_920_mhz():
 def test_equal_sidebands_are_undecided():
     t = np.linspace(0, 600e-9, 60001)
     v = np.cos(2 * np.pi * 916e6 * t) + np.cos(2 * np.pi * 912e6 * t)
-    f, X = spectrum(t, v)
+    f, X = spectrum(t, v, (F_LO, F_BB))
     X[np.argmin(np.abs(f - 912e6))] = X[np.argmin(np.abs(f - 916e6))]
     with pytest.raises(Exception, match="undecided"):
-        cim3_dbc(f, X)
+        cim3_dbc(f, X, F_LO, F_BB)
 
 
 @pytest.mark.parametrize("g_ss,g_large,want", [
@@ -145,3 +145,32 @@ def test_compression_is_signed(g_ss, g_large, want):
 def test_compression_of_nan_fails():
     with pytest.raises(Exception):
         compression_db(10.0, float("nan"))
+
+
+def test_a_record_whose_tones_the_window_does_not_hold_whole_is_refused():
+    # First-cut review F3: LO 915 MHz and baseband 1 MHz put the wanted line at 916 MHz, on a
+    # 2 MHz bin, but the LO feed-through (915 MHz) sits between bins and leaks into the wanted
+    # and CIM3 bins. Without the coherence check the compression moves with the LO line's
+    # phase, with no error.
+    t = nonuniform_time()
+    f_lo, f_bb = 915e6, 1e6
+    v_big = 1.0 * np.cos(2 * np.pi * (f_lo + f_bb) * t)
+    v_leak = 0.3 * np.cos(2 * np.pi * f_lo * t + 1.0)
+    with pytest.raises(SpectrumError, match="whole number"):
+        spectrum(t, v_big + v_leak, (f_lo, f_bb))
+    # What the check prevents: with only the wanted line's own bin checked, the same record
+    # reads a wanted line off by far more than 0.2 dB.
+    from arbtx915.spectrum import window
+    tu, vu = window(t, v_big + v_leak)
+    X = np.fft.rfft(vu) / len(vu) * 2
+    f = np.fft.rfftfreq(len(vu), tu[1] - tu[0])
+    err_db = 20 * np.log10(abs(line(f, X, 916e6)) / 1.0)
+    assert abs(err_db) > 0.2
+
+
+def test_coherent_tones_pass_and_dc_is_allowed():
+    t = nonuniform_time()
+    f, X = spectrum(t, np.cos(2 * np.pi * 914e6 * t), (914e6, 0.0))
+    assert abs(line(f, X, 914e6)) == pytest.approx(1.0, rel=1e-5)
+    with pytest.raises(SpectrumError):
+        spectrum(t, np.cos(2 * np.pi * 914e6 * t), ())

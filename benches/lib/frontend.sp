@@ -10,8 +10,8 @@
 * Convention (architecture, section 2): RF = Re{(I + jQ) e^{j w_LO t}}, I = a cos, Q = a sin of
 * the 2 MHz tone, N legs in antiphase: the wanted line is 916 MHz and CIM3 is 908 MHz.
 
-.param f_lo = 914e6
-.param f_bb = 2e6
+* f_lo and f_bb come from benches/lib/channel.sp, which the deck includes before this file
+* (a deck may set f_bb = 0 instead: the baseband then sits at a DC offset, I = a, Q = 0).
 .param bb_cm = 0.3
 
 Vsup vsup 0 PWL(0 {v_start} {t_ramp} {vdd})
