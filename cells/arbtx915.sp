@@ -7,12 +7,4 @@ Xmix bbip bbin bbqp bbqn loip loin loqp loqn vlob bbcm rf vss mixer_iq
 Xcas rf vb1 ld1 ls1 vdd vss cascode
 Xdrv ld1 vb3 vb4 ld2 ls2 lout rfout vdd vss driver
 Xbias vdd vss bbcm vb1 vb3 vb4 vlob bias
-* Estimated wire loads between blocks (schematic only): 20 fF a net.
-Cw_rf rf vss 20f
-Cw_ld1 ld1 vss 20f
-Cw_vb1 vb1 vss 20f
-Cw_vb3 vb3 vss 20f
-Cw_vb4 vb4 vss 20f
-Cw_vlob vlob vss 20f
-Cw_bbcm bbcm vss 20f
 .ends arbtx915

@@ -53,13 +53,13 @@ XMPU sn vss vdd vdd sg13_hv_pmos w=0.3u l=20u
 XMPD sn ng vss vss sg13_hv_nmos w=4u l=1u
 XMNS pg sn vss vss sg13_hv_nmos w=1u l=0.45u
 
-* ---- vb1: M1 (sg13_lv_nmos w 160 um = 16 x 10 um, l 0.13 um) idles at 1.6 mA.
+* ---- vb1: M1 (sg13_lv_nmos w 240 um = 24 x 10 um, l 0.13 um) idles at 1.6 mA.
 * MPB1 (three times MP2) gives 32 uA.
 XMPB1 vb1 pg vdd vdd sg13_hv_pmos w=144u l=0.5u ng=18
-* Replica of M1: one 4.3 um finger, l 0.13 um. M1 / replica = 48 at typical (37 by width; the
+* Replica of M1: one 5.9 um finger, l 0.13 um. M1 / replica = 50 at typical (41 by width; the
 * narrower finger carries less current per um). This line sets M1's idle current: 1.6 mA,
 * 0.4 mA over the plan's 1.2 mA, bought for 1 dB of gain at slow_cold (quiescent 4.5 mA of 5).
-XMR1 xr1 vb1 vss vss sg13_lv_nmos w=4.3u l=0.13u
+XMR1 xr1 vb1 vss vss sg13_lv_nmos w=5.9u l=0.13u
 * Replica of the cascode M2 (sg13_hv w 500 um at 3.1 uA/um, gate at vdd): 10 um at the same
 * 3.2 uA/um, so the replica's drain sits at M1's drain voltage (DIBL at l 0.13 um moves the
 * current 18 % per 0.2 V of V_DS) and the ratio holds as M2's V_GS moves over the corners.
@@ -129,8 +129,4 @@ XRZ cz vlob vss rppd w=1u l=20u
 * (they cancel in pairs, up to mismatch).
 XCBL vlob vss cap_cmim w=36u l=36u
 
-* Estimated wire loads (schematic only).
-Cw_pg pg vss 5f
-Cw_ng ng vss 5f
-Cw_y y vss 5f
 .ends bias

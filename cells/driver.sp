@@ -31,10 +31,10 @@ XM3 ld2 g3 ls2 vss sg13_hv_nmos w=600u l=0.45u ng=60
 * Its Cgs joins the fold-node tank (L2 resonates it). Wider adds drain-to-well capacitance
 * from lout to ld2 and loses gain (2400 um: -0.5 dB) for no gain in compression.
 XM4 lout vb4 ld2 ld2 sg13_hv_pmos w=1200u l=0.4u ng=120
-* vb4 decoupling to vdd: 10 pF MIM (82 x 82 um), five times M4's 2 pF of Cgs, so the fold
-* node's swing moves M4's gate by under a sixth of itself; with the replica's 1/gm it settles
-* vb4 in under 80 ns (design review R11).
-XCB4 vb4 vdd cap_cmim w=82u l=82u
+* vb4 decoupling to vdd: 10 pF MIM (two 58 x 58 um units, 6728 um2, under DRC MIM.g's 75 x 75 um
+* each), five times M4's 2 pF of Cgs, so the fold node's swing moves M4's gate by under a sixth
+* of itself; with the replica's 1/gm it settles vb4 in under 80 ns (design review R11).
+XCB4 vb4 vdd cap_cmim w=58u l=58u m=2
 * R_loss: 225 ohm rppd (w 10 um, l 8.5 um) from lout to vss, about 1.2 times the 190 ohm that
 * the match presents (design review R3; lout reads 104 ohm in all at typical), so S22 is set by
 * a real resistance; lout is at 0 V DC, so it carries no DC current.
@@ -42,11 +42,9 @@ XRL lout vss vss rppd w=10u l=8.5u
 * Match: C3 2 pF (36.5 x 36.5 um MIM) series lout to rfout; C4 0.3 pF (14 x 14 um) shunt at rfout.
 XC3 lout rfout cap_cmim w=36.5u l=36.5u
 XC4 rfout vss cap_cmim w=14u l=14u
-* Supply decoupling: 10 pF MIM with 5 ohm rppd in series.
-XCD vdd dd cap_cmim w=82u l=82u
-XRD dd vss vss rppd w=10u l=0.2u
-* Estimated wire loads (schematic only).
-Cw_g3 g3 vss 10f
-Cw_ld2 ld2 vss 20f
-Cw_lout lout vss 20f
+* Supply decoupling: 10 pF MIM (two 58 x 58 um units) with 12 ohm rppd in series. The rppd is
+* w 16.4 um at the kit's minimum l of 0.5 um: 12.2 ohm with its contact ends (5.2 ohm body,
+* 7 ohm ends), the value that w 10 um at l 0.2 um simulates.
+XCD vdd dd cap_cmim w=58u l=58u m=2
+XRD dd vss vss rppd w=16.4u l=0.5u
 .ends driver

@@ -33,9 +33,9 @@ XRG2 gin vlob vss rppd w=1u l=38u
 XRG3 gqp vlob vss rppd w=1u l=38u
 XRG4 gqn vlob vss rppd w=1u l=38u
 
-* Cold side: 20 pF (116 x 116 um MIM) to vss, 8.7 ohm at 914 MHz: an AC ground next to the
-* quads' 25 ohm switches.
-XCC cold vss cap_cmim w=116u l=116u
+* Cold side: 20 pF (116 x 116 um of MIM) to vss, 8.7 ohm at 914 MHz: an AC ground next to the
+* quads' 25 ohm switches. Drawn as four 58 x 58 um units (one MIM is at most 75 x 75 um).
+XCC cold vss cap_cmim w=58u l=58u m=4
 
 * bbcm: common-mode sense of the I legs, 2 x 2 kohm rppd (w 2 um, l 15 um). 4 kohm across the
 * I pair loads the 100 ohm differential source by 0.1 dB. The bias block's switch replica hangs
@@ -44,7 +44,4 @@ XCC cold vss cap_cmim w=116u l=116u
 XRS1 bbip bbcm vss rppd w=2u l=15u
 XRS2 bbin bbcm vss rppd w=2u l=15u
 
-* Estimated wire loads (schematic only; removed once the cell is drawn).
-Cw_rf rf vss 20f
-Cw_cold cold vss 20f
 .ends mixer_iq

@@ -1,0 +1,158 @@
+Crossed corners
+===============
+
+The three locked corners (typical; slow_cold: ss, 1.08 V, -40 C, wcs passives; fast_hot: ff,
+1.32 V, 85 C, bcs passives) cross process, supply and temperature one way only. The
+specification's ranges (1.08-1.32 V, -40 to 85 C, process and passives apart) allow other
+crossings; each block's short bench was run once at five of them, outside CI. The locked corners
+stay as they are; the crossed corners live in ``records/crossed.toml``, which adds them to the
+sign-off configuration for ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - supply
+     - temperature
+     - passives
+   * - ss_hot_low
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - ff_hot_low
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - ff_cold_high
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+   * - ss_bcs
+     - ss
+     - 1.2 V
+     - 27 C
+     - bcs
+   * - ff_wcs
+     - ff
+     - 1.2 V
+     - 27 C
+     - wcs
+
+Command (``make crossed``)::
+
+    signoff sim records/crossed.toml gain sp startup loop iq stress comp \
+        --corner ss_hot_low,ff_hot_low,ff_cold_high,ss_bcs,ff_wcs --samples 0
+
+Run of 2026-12-20 on commit ab3e244 (schematic of every block, with the benches' settings of
+that commit; the comp bench carried an added probe of M1's PSP saturation voltage, which is not
+committed because an extracted netlist renumbers the devices). Whole chain: gain (mixer, cascode
+and driver together), comp (compression, spur, M1's least V_DS), stress; driver: sp; bias:
+startup and loop; chip: iq.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (limit)
+     - ss_hot_low
+     - ff_hot_low
+     - ff_cold_high
+     - ss_bcs
+     - ff_wcs
+   * - gain (>= 8 dB)
+     - 10.50
+     - 11.93
+     - 13.00
+     - 12.07
+     - 11.19
+   * - compression (<= 1 dB)
+     - -0.01
+     - 0.59
+     - -0.07
+     - 0.26
+     - -0.91
+   * - s22 (<= -10 dB)
+     - -15.0
+     - -16.3
+     - -16.0
+     - -15.9
+     - -15.1
+   * - stability_k (>= 1)
+     - 11.1
+     - 13.1
+     - 12.1
+     - 13.6
+     - 10.0
+   * - stability_delta (<= 1)
+     - 0.977
+     - 0.975
+     - 0.975
+     - 0.975
+     - 0.977
+   * - startup (>= 0.95)
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+   * - vlob_phase_margin (>= 45 deg)
+     - 72.6
+     - 72.8
+     - 74.5
+     - 72.3
+     - 74.4
+   * - stress_lv (<= 1.32 V)
+     - 1.19
+     - 1.10
+     - 1.17
+     - 1.24
+     - 1.11
+   * - stress_hv (<= 3 V)
+     - 1.91
+     - 2.00
+     - 2.43
+     - 2.23
+     - 2.10
+   * - spur (<= -40 dBc)
+     - -80.4
+     - -77.9
+     - -78.6
+     - -79.0
+     - -80.2
+   * - idle current (mA; the row binds typical only)
+     - 4.36
+     - 5.98
+     - 4.71
+     - 5.11
+     - 4.10
+   * - M1's least V_DS at the large drive (V)
+     - 0.139
+     - 0.246
+     - 0.442
+     - 0.223
+     - 0.347
+   * - M1's V_DS less its saturation voltage there (V; the plan's line is +0.05 V)
+     - -0.057
+     - 0.040
+     - 0.281
+     - 0.046
+     - 0.168
+
+What failed
+-----------
+
+No block stopped working and no binding row was missed at a crossed corner. Two figures fall
+outside what the locked corners show:
+
+- Idle current: 5.98 mA at ff_hot_low and 5.11 mA at ss_bcs, over the 5 mA of the quiescent row,
+  which the specification binds at typical alone (4.52 mA there). The constant-gm bias makes the
+  stage currents follow T/R; with bcs passives (low rppd) and a hot die both push the same way.
+  It is printed at every locked corner by the stretch row quiescent_corners (first-cut review F5)
+  and stated in the datasheet; listed in signoff/pending.
+- Cascode headroom: at ss_hot_low M1 runs 57 mV into triode at the class-AB peaks, worse than
+  slow_cold (-46 mV): the hot slow devices' lower drive lifts M2's V_GS at its current peaks
+  more than the warm threshold lowers it. This is the open headroom item (R7 in signoff/pending),
+  whose attempts are recorded in the design review; no row fails there (compression -0.01 dB).
