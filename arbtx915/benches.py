@@ -122,6 +122,9 @@ def frontend_deck(title, a_leg, saves, control, t_on="0", v_start="{vdd}", t_ram
         ".param v_start = %s" % v_start,
         ".param t_ramp = %s" % t_ramp] + freq + [
         ".include %s/benches/lib/frontend.sp" % root,
+        # the drawn top's wiring between the leaves (the top is its schematic here)
+        ".include %s/benches/lib/top_wires.sp" % root,
+        "Xwires xdut.rf ld1 xdut.vb1 xdut.vb3 xdut.vb4 xdut.vlob xdut.bbcm vss top_wires",
         spice_options(),
         ".save %s" % " ".join(saves),
         ".control",

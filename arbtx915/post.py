@@ -89,11 +89,26 @@ def fn():
     _say("image_dbc", spectrum.dbm(abs(spectrum.line(f, X, f_lo - f_bb))) - w)
 
 
+def flat_name(probe):
+    """The name a probe of an inner net takes when the whole top is one flat extracted netlist:
+    v(xdut.xbias.sr) becomes v(xdut.xbias_sr) (the extraction joins the levels under the top's
+    instance with '_')."""
+    inner = probe[probe.index("(") + 1:probe.rindex(")")]
+    head, _, rest = inner.partition(".")
+    return "%s(%s.%s)" % (probe[:probe.index("(")], head, rest.replace(".", "_")) if rest \
+        else probe
+
+
 def _bias_running(raw):
-    """Refuse a run whose self-biased loop sat in its zero state (see benches)."""
-    v = rawfile.read_vectors(raw, ["time", benches.BIAS_PROBE])
+    """Refuse a run whose self-biased loop sat in its zero state (see benches). The probe is
+    read under its schematic name, or under its flat name on the extracted top."""
+    names = rawfile.vector_names(raw)
+    probe = benches.BIAS_PROBE
+    if probe.lower() not in names:
+        probe = flat_name(probe)
+    v = rawfile.read_vectors(raw, ["time", probe])
     try:
-        benches.check_bias_running(v["time"], v[benches.BIAS_PROBE], raw)
+        benches.check_bias_running(v["time"], v[probe], raw)
     except benches.BenchError as e:
         raise SystemExit("post: %s" % e)
 

@@ -241,3 +241,12 @@ def read_vectors(path, names, plot=-1):
     if isinstance(names, str):
         names = [names]
     return {n: p.get(n) for n in names}
+
+
+def vector_names(path, plot=-1):
+    """The lower-case names of one plot's vectors (default: the last plot)."""
+    plots = read_raw(path)
+    try:
+        return set(plots[plot].vectors)
+    except IndexError:
+        raise RawFileError("%s: no plot %d (file has %d)" % (path, plot, len(plots)))

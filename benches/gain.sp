@@ -13,6 +13,9 @@ arbtx915 gain: small-signal conversion gain at 916 MHz
 .param t_ramp = 1n
 .include benches/lib/channel.sp
 .include benches/lib/frontend.sp
+* The drawn top's wiring between the leaves (the top is simulated as its schematic here).
+.include benches/lib/top_wires.sp
+Xwires xdut.rf ld1 xdut.vb1 xdut.vb3 xdut.vb4 xdut.vlob xdut.bbcm vss top_wires
 .save v(ant) v(arec) v(xdut.rf) v(ld1) v(xdut.xdrv.g3) v(lout) v(xdut.xbias.sr)
 .control
 set filetype=binary

@@ -12,6 +12,9 @@ arbtx915 iq: quiescent supply current, LO running, no baseband
 .param t_ramp = 1n
 .include benches/lib/channel.sp
 .include benches/lib/frontend.sp
+* The drawn top's wiring between the leaves (the top is simulated as its schematic here).
+.include benches/lib/top_wires.sp
+Xwires xdut.rf ld1 xdut.vb1 xdut.vb3 xdut.vb4 xdut.vlob xdut.bbcm vss top_wires
 .save i(vsup)
 .control
 tran 40p 400n 0 40p

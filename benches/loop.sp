@@ -9,6 +9,7 @@ arbtx915 loop: stability of the vlob buffer, the bias block's one feedback ampli
 .include cells/bias.sp
 .include benches/lib/board.sp
 .include benches/lib/bias_load.sp
+.include benches/lib/top_wires.sp
 
 Vsup vsup 0 {vdd}
 Vbb bbv 0 DC 0.3 AC 1

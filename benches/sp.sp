@@ -24,14 +24,9 @@ Rbbcm sbbcm bbcm 50
 Xcas rf vb1 ld1 ls1 vdd vss cascode
 Xdrv ld1 vb3 vb4 ld2 ls2 lout rfout vdd vss driver
 Xbias vdd vss bbcm vb1 vb3 vb4 vlob bias
-* Estimated wire loads between blocks, as in the top cell.
-Cw_rf rf vss 20f
-Cw_ld1 ld1 vss 20f
-Cw_vb1 vb1 vss 20f
-Cw_vb3 vb3 vss 20f
-Cw_vb4 vb4 vss 20f
-Cw_vlob vlob vss 20f
-Cw_bbcm bbcm vss 20f
+* The drawn top's wiring between the leaves (benches/lib/top_wires.sp).
+.include benches/lib/top_wires.sp
+Xwires rf ld1 vb1 vb3 vb4 vlob bbcm vss top_wires
 
 * Board harness; its baseband and LO sides end in 50 ohm (sources at rest).
 Xbrd bbip_s bbin_s bbqp_s bbqn_s loip_s loin_s loqp_s loqn_s vsup ant

@@ -18,6 +18,7 @@
 .include cells/bias.sp
 .include benches/lib/board.sp
 .include benches/lib/bias_load.sp
+.include benches/lib/top_wires.sp
 
 * The supply: vdd at DC for the operating point, the 1 us ramp from zero for the first transient.
 Vsup vsup 0 DC {vdd} PWL(0 0 1u {vdd})

@@ -91,3 +91,10 @@ def test_every_front_end_deck_takes_the_channel_file():
         assert "914" not in text and "f_lo =" not in text
     front = open(os.path.join(ROOT, "benches", "lib", "frontend.sp")).read()
     assert ".param f_lo" not in front and ".param f_bb" not in front
+
+
+def test_inner_probes_take_their_flat_names_on_the_extracted_top():
+    assert post.flat_name("v(xdut.xbias.sr)") == "v(xdut.xbias_sr)"
+    assert post.flat_name("v(xdut.vlob)") == "v(xdut.vlob)"
+    assert post.flat_name("v(ant)") == "v(ant)"
+    assert post.flat_name("v(xdut.xcas.x1.n)") == "v(xdut.xcas_x1_n)"

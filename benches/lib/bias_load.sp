@@ -3,7 +3,7 @@
 * cascode.sp and driver.sp and must follow them.
 
 * Loads, as the cells present them (cells/mixer_iq.sp, cascode.sp, driver.sp; the top cell's
-* 20 fF wire loads). Gate capacitances of the MOS are estimates.
+* wiring). Gate capacitances of the MOS are estimates.
 .subckt su_load vdd vss bbcm vb1 vb3 vb4 vlob bbv
 * bbcm: the common-mode sense of the I legs, 2 x 2 kohm rppd to the baseband legs at 0.3 V
 * (each leg 50 ohm and a bond wire, taken as 25 ohm for the pair) to bbv, where the bench puts
@@ -40,12 +40,9 @@ Cgs3 g3 vss 1.2p
 * vb4: the driver's 10 pF decoupling to vdd and M4's gate (2 pF, estimate, for 1200 um).
 XCB4 vb4 vdd cap_cmim w=82u l=82u
 Cgs4 vb4 vdd 2p
-* Estimated wire loads of the top cell: 20 fF a net.
-Cw_vb1 vb1 vss 20f
-Cw_vb3 vb3 vss 20f
-Cw_vb4 vb4 vss 20f
-Cw_vlob vlob vss 20f
-Cw_bbcm bbcm vss 20f
+* The drawn top's wiring on the bias outputs (benches/lib/top_wires.sp, which the bench
+* includes; rf and ld1 are not here).
+Xwires vss vss vb1 vb3 vb4 vlob bbcm vss top_wires
 .ends su_load
 
 * The chip's bias block in its package, from the board supply node vsup.
