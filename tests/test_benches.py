@@ -85,7 +85,7 @@ def test_the_channel_comes_from_one_file(tmp_path):
 def test_every_front_end_deck_takes_the_channel_file():
     # The decks set no frequency of their own: frontend.sp reads f_lo and f_bb from
     # channel.sp, which each deck includes just before it.
-    for deck in ("fn", "gain", "iq"):
+    for deck in ("lib/fn_run", "gain", "iq"):
         text = open(os.path.join(ROOT, "benches", deck + ".sp")).read()
         assert ".include benches/lib/channel.sp\n.include benches/lib/frontend.sp" in text
         assert "914" not in text and "f_lo =" not in text
