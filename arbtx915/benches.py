@@ -125,6 +125,11 @@ def frontend_deck(title, a_leg, saves, control, t_on="0", v_start="{vdd}", t_ram
         # the drawn top's wiring between the leaves (the top is its schematic here)
         ".include %s/benches/lib/top_wires.sp" % root,
         "Xwires xdut.rf ld1 xdut.vb1 xdut.vb3 xdut.vb4 xdut.vlob xdut.bbcm vss top_wires",
+        # the running state of the bias loops, a hint to the operating point (design review F4)
+        ".include %s/benches/lib/bias_hint.sp" % root,
+        ".nodeset v(xdut.xbias.pg)={hint_pg} v(xdut.xbias.ng)={hint_ng} v(xdut.xbias.sn)=0 "
+        "v(xdut.xbias.sr)={hint_sr} v(xdut.xbias.vrep)={hint_vlob} v(xdut.vlob)={hint_vlob} "
+        "v(xdut.xbias.y)={hint_y} v(xdut.xbias.a)={hint_a} v(xdut.xbias.xo)={hint_xo}",
         spice_options(),
         ".save %s" % " ".join(saves),
         ".control",

@@ -41,8 +41,11 @@ Vrf src 0 dc 0.3 ac 1
 Rport src mix 50
 Rmix mix rf 25
 
-* The running state of the self-biased bias loop, as a hint to the operating point.
-.nodeset v(xbias.pg)={vdd-0.6} v(xbias.ng)=0.75 v(xbias.sn)=0
+* The running state of every node of the self-biased loops, as a hint to the operating point
+* (benches/lib/bias_hint.sp; design review F4).
+.include benches/lib/bias_hint.sp
+.nodeset v(xbias.pg)={hint_pg} v(xbias.ng)={hint_ng} v(xbias.sn)=0 v(xbias.sr)={hint_sr}
++ v(xbias.vrep)={hint_vlob} v(vlob)={hint_vlob} v(xbias.y)={hint_y} v(xbias.a)={hint_a} v(xbias.xo)={hint_xo}
 
 .control
 * A failed operating point silently becomes a transient one: check that the bias runs (77 mV

@@ -16,6 +16,12 @@ arbtx915 gain: small-signal conversion gain at 916 MHz
 * The drawn top's wiring between the leaves (the top is simulated as its schematic here).
 .include benches/lib/top_wires.sp
 Xwires xdut.rf ld1 xdut.vb1 xdut.vb3 xdut.vb4 xdut.vlob xdut.bbcm vss top_wires
+* The running state of the bias loops' nodes, as a hint to the operating point
+* (benches/lib/bias_hint.sp; design review F4).
+.include benches/lib/bias_hint.sp
+.nodeset v(xdut.xbias.pg)={hint_pg} v(xdut.xbias.ng)={hint_ng} v(xdut.xbias.sn)=0
++ v(xdut.xbias.sr)={hint_sr} v(xdut.xbias.vrep)={hint_vlob} v(xdut.vlob)={hint_vlob}
++ v(xdut.xbias.y)={hint_y} v(xdut.xbias.a)={hint_a} v(xdut.xbias.xo)={hint_xo}
 .save v(ant) v(arec) v(xdut.rf) v(ld1) v(xdut.xdrv.g3) v(lout) v(xdut.xbias.sr)
 .control
 set filetype=binary

@@ -17,12 +17,10 @@ Xc vsup bbv su_chip
 
 .options itl1=1000
 * The running state of every node of the self-biased loops, as a hint to the operating point
-* (near their slow_cold values: pg 0.7 V under vdd, ng 0.78 V, 50 mV across RB, vrep and vlob
-* 0.88 V, the vlob buffer's a and y 0.6 V, xo 0.9 V). With hints on pg, ng and sn alone the
-* operating point at slow_cold converged only through ngspice's transient fallback
-* (design review F4).
-.nodeset v(xc.xb.pg)={vdd-0.7} v(xc.xb.ng)=0.78 v(xc.xb.sn)=0 v(xc.xb.sr)=0.05 v(xc.xb.vrep)=0.88
-+ v(xc.vlob)=0.88 v(xc.xb.y)=0.6 v(xc.xb.a)=0.6 v(xc.xb.xo)=0.9
+* (benches/lib/bias_hint.sp; design review F4).
+.include benches/lib/bias_hint.sp
+.nodeset v(xc.xb.pg)={hint_pg} v(xc.xb.ng)={hint_ng} v(xc.xb.sn)=0 v(xc.xb.sr)={hint_sr}
++ v(xc.xb.vrep)={hint_vlob} v(xc.vlob)={hint_vlob} v(xc.xb.y)={hint_y} v(xc.xb.a)={hint_a} v(xc.xb.xo)={hint_xo}
 
 .control
 op

@@ -42,8 +42,13 @@ Vdd vdd 0 {vdd}
 * and vb4, the driver's replica outputs, are left open: the driver is not in this bench.
 Xbias vdd 0 bbcm vb1 vb3 vb4 vlob bias
 Xbias0 vdd 0 bbcm0 vb10 vb30 vb40 vlob0 bias
-.nodeset v(xbias.pg)={vdd-0.6} v(xbias.ng)=0.75 v(xbias.sn)=0
-.nodeset v(xbias0.pg)={vdd-0.6} v(xbias0.ng)=0.75 v(xbias0.sn)=0
+* The running state of every node of both bias cells' loops, as a hint to the operating point
+* (benches/lib/bias_hint.sp; design review F4).
+.include benches/lib/bias_hint.sp
+.nodeset v(xbias.pg)={hint_pg} v(xbias.ng)={hint_ng} v(xbias.sn)=0 v(xbias.sr)={hint_sr}
++ v(xbias.vrep)={hint_vlob} v(vlob)={hint_vlob} v(xbias.y)={hint_y} v(xbias.a)={hint_a} v(xbias.xo)={hint_xo}
+.nodeset v(xbias0.pg)={hint_pg} v(xbias0.ng)={hint_ng} v(xbias0.sn)=0 v(xbias0.sr)={hint_sr}
++ v(xbias0.vrep)={hint_vlob} v(vlob0)={hint_vlob} v(xbias0.y)={hint_y} v(xbias0.a)={hint_a} v(xbias0.xo)={hint_xo}
 
 * ---- LO: four phases, each copy through its own 50 ohm, bond wire and pad.
 Blip slip 0 V = {lo_amp}*env(time-{t_on})*cos(2*pi*{f_lo}*(time-{t_on}))

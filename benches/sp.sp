@@ -52,12 +52,10 @@ Cterm_rf tr 0 1u
 V2 ant 0 dc 0 ac 0 portnum 2 z0 50
 
 * The running state of every node of the self-biased loops, as a hint to the operating point
-* (near their slow_cold values: pg 0.7 V under vdd, ng 0.78 V, 50 mV across RB, vrep and vlob
-* 0.88 V, the vlob buffer's a and y 0.6 V, xo 0.9 V). With hints on pg, ng and sn alone the
-* operating point at slow_cold converged only through ngspice's transient fallback
-* (design review F4).
-.nodeset v(xbias.pg)={vdd-0.7} v(xbias.ng)=0.78 v(xbias.sn)=0 v(xbias.sr)=0.05 v(xbias.vrep)=0.88
-+ v(vlob)=0.88 v(xbias.y)=0.6 v(xbias.a)=0.6 v(xbias.xo)=0.9
+* (benches/lib/bias_hint.sp; design review F4).
+.include benches/lib/bias_hint.sp
+.nodeset v(xbias.pg)={hint_pg} v(xbias.ng)={hint_ng} v(xbias.sn)=0 v(xbias.sr)={hint_sr}
++ v(xbias.vrep)={hint_vlob} v(vlob)={hint_vlob} v(xbias.y)={hint_y} v(xbias.a)={hint_a} v(xbias.xo)={hint_xo}
 
 .csparam Rbase=50
 

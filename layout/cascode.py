@@ -104,6 +104,16 @@ def mim(ly, c, x, y, size):
     return x, y, x + size, y + size
 
 
+def gate_feed(ly, c, l, x, y, gate_x, port):
+    """A gate-feed rppd (w 1 um, length l um) turned to run along x, its body from x - l to x
+    at y..y+1: the port end on Metal1 down to the cell's bottom edge (labelled there), the gate
+    end joined on Metal1 to the gate's stack at gate_x."""
+    lyt.place(c, lyt.device(ly, "rppd", w="1u", l="%gu" % l), x, y, rot=90)
+    lyt.box(c, "Metal1", x + 0.13, y + 0.02, gate_x + 0.35, y + 0.98)
+    lyt.box(c, "Metal1", x - l - 0.43, 0.0, x - l - 0.13, y + 0.98)
+    lyt.label(c, "Metal1", x - l - 0.28, 0.1, port)
+
+
 def draw(ly):
     top = ly.create_cell("cascode")
     via = lambda b, t, cols=1, rows=1: lyt.via(ly, b, t, columns=cols, rows=rows)  # noqa: E731
@@ -172,12 +182,7 @@ def draw(ly):
     lyt.box(top, "TopMetal1", cx + 24, 1.68, gxs + 0.82, cy + 2.0)
     # XRB1: rppd w 1 um, l 11.2 um, turned to run along x under XCEX1: vb1 at its left end
     # (port on Metal1 at the bottom edge), g1 at its right end.
-    rb = lyt.device(ly, "rppd", w="1u", l="11.2u")
-    rbx, rby = 80.0, 1.0
-    lyt.place(top, rb, rbx, rby, rot=90)            # body x 68.8..80, y 1..2
-    lyt.box(top, "Metal1", rbx + 0.13, rby + 0.02, gxs + 0.35, rby + 0.98)
-    lyt.box(top, "Metal1", rbx - 11.63, 0.0, rbx - 11.33, rby + 0.98)
-    lyt.label(top, "Metal1", rbx - 11.48, 0.1, "vb1")
+    gate_feed(ly, top, 11.2, 80.0, 1.0, gxs, "vb1")  # body x 68.8..80, y 1..2
 
     # ---- XCIN: two 58 x 58 um units (top plates rf, bottom plates g1), left column.
     a = mim(ly, top, 0.6, 5.0, 58)

@@ -16,7 +16,7 @@ and vdd runs.
 """
 
 import lyt
-from cascode import finger_cell, fit_via, mim, ptap
+from cascode import finger_cell, fit_via, gate_feed, mim, ptap
 
 
 def draw(ly):
@@ -116,12 +116,7 @@ def draw(ly):
     lyt.box(top, "TopMetal1", 57.28, 8.5, ex + 2.5, 15.5)
     # XRB3: rppd w 1 um, l 30 um, along x under XCC: vb3 at its left end (port at the bottom
     # edge on Metal1), g3 at its right end, joined to the g3 stack on Metal1.
-    rb = lyt.device(ly, "rppd", w="1u", l="30u")
-    rbx, rby = 45.0, 1.0
-    lyt.place(top, rb, rbx, rby, rot=90)            # body x 15..45, y 1..2
-    lyt.box(top, "Metal1", rbx + 0.13, rby + 0.02, gx + 0.35, rby + 0.98)
-    lyt.box(top, "Metal1", rbx - 30.43, 0.0, rbx - 30.13, rby + 0.98)
-    lyt.label(top, "Metal1", rbx - 30.28, 0.1, "vb3")
+    gate_feed(ly, top, 30.0, 45.0, 1.0, gx, "vb3")    # body x 15..45, y 1..2
 
     # ---- lout: the shared bus runs right to XRL's lout end and a Metal3-TopMetal1 stack onto
     # XC3's top plate; from that plate a 2 um TopMetal1 run to the bottom edge (port).

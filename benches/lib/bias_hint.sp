@@ -1,0 +1,14 @@
+* arbtx915 bias hints: the running state of the self-biased loops' nodes, for the benches'
+* .nodeset lines (the prefix of each node is the bench's own). A failed operating point falls
+* back to ngspice's transient one, which can land in the loops' zero state, and with the
+* extracted cells at slow_cold the hints on pg, ng and sn alone were not enough (design review
+* F4). Values: the operating points of the sp bench on the extracted cells at slow_cold,
+* typical and fast_hot (2026-12-20), as straight lines in the supply through the three corners
+* (1.08, 1.2, 1.32 V); they are hints, and a crossed corner needs none to be exact.
+.param hint_pg = {vdd - 0.651 + 0.879*(vdd - 1.2)}
+.param hint_ng = {0.762 - 0.371*(vdd - 1.2)}
+.param hint_sr = {0.0762 + 0.186*(vdd - 1.2)}
+.param hint_vlob = {0.807 - 0.571*(vdd - 1.2)}
+.param hint_y = {vdd - 0.430 + 0.483*(vdd - 1.2)}
+.param hint_a = {vdd - 0.418 + 0.483*(vdd - 1.2)}
+.param hint_xo = {hint_vlob + 0.03}
