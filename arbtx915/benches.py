@@ -105,6 +105,13 @@ def frontend_deck(title, a_leg, saves, control, t_on="0", v_start="{vdd}", t_ram
     benches/lib/channel.sp; with dc_baseband the baseband sits at a DC offset (I = a_leg,
     Q = 0: the same envelope as the tone, with the LO's harmonics the only lines made)."""
     root = os.getcwd()
+    # The running state of the bias loops, a hint to an operating point at full supply (design
+    # review F4); a power-up from zero supply starts from the all-zero operating point instead.
+    hints = [] if v_start == "0" else [
+        ".include %s/benches/lib/bias_hint.sp" % root,
+        ".nodeset v(xdut.xbias.pg)={hint_pg} v(xdut.xbias.ng)={hint_ng} v(xdut.xbias.sn)=0 "
+        "v(xdut.xbias.sr)={hint_sr} v(xdut.xbias.vrep)={hint_vlob} v(xdut.vlob)={hint_vlob} "
+        "v(xdut.xbias.y)={hint_y} v(xdut.xbias.a)={hint_a} v(xdut.xbias.xo)={hint_xo}"]
     if dc_baseband:
         f_lo, _ = channel(root)
         freq = [".param f_lo = %.12g" % f_lo, ".param f_bb = 0"]
@@ -124,12 +131,8 @@ def frontend_deck(title, a_leg, saves, control, t_on="0", v_start="{vdd}", t_ram
         ".include %s/benches/lib/frontend.sp" % root,
         # the drawn top's wiring between the leaves (the top is its schematic here)
         ".include %s/benches/lib/top_wires.sp" % root,
-        "Xwires xdut.rf ld1 xdut.vb1 xdut.vb3 xdut.vb4 xdut.vlob xdut.bbcm vss top_wires",
-        # the running state of the bias loops, a hint to the operating point (design review F4)
-        ".include %s/benches/lib/bias_hint.sp" % root,
-        ".nodeset v(xdut.xbias.pg)={hint_pg} v(xdut.xbias.ng)={hint_ng} v(xdut.xbias.sn)=0 "
-        "v(xdut.xbias.sr)={hint_sr} v(xdut.xbias.vrep)={hint_vlob} v(xdut.vlob)={hint_vlob} "
-        "v(xdut.xbias.y)={hint_y} v(xdut.xbias.a)={hint_a} v(xdut.xbias.xo)={hint_xo}",
+        "Xwires xdut.rf ld1 xdut.vb1 xdut.vb3 xdut.vb4 xdut.vlob xdut.bbcm vss top_wires"]
+        + hints + [
         spice_options(),
         ".save %s" % " ".join(saves),
         ".control",
@@ -299,11 +302,14 @@ def stress():
     nodes = sorted({n for dev in devices for n in dev.nodes.values()} - {"0", "gnd"})
     saves = ["v(%s)" % n for n in nodes]
     raw = "stress.raw"
-    # Power-up from zero (uic) with a 200 ns supply ramp, the bias settled by 1000 ns (at
+    # Power-up from zero with a 200 ns supply ramp (from the operating point with the supply at
+    # 0 V: every node of the chip at 0 V, the baseband legs at their common mode; uic's all-zero
+    # start was inconsistent with the legs and the trapezoidal rule rang on it, timestep too
+    # small at 0.3 ps at ff, 1.08 V, 85 C), the bias settled by 1000 ns (at
     # slow_cold the core starts about 250 ns after the ramp, vlob 250 ns later), then
     # full-scale baseband and the LO for 200 ns of settling and the 500 ns window.
     deck = frontend_deck("stress", d["a_full"], saves,
-                         "tran %g 1700n 0 %g uic\nwrite %s %s" % (T_STEP, T_STEP, raw,
+                         "tran %g 1700n 0 %g\nwrite %s %s" % (T_STEP, T_STEP, raw,
                                                              " ".join(saves)),
                          t_on="1000n", v_start="0", t_ramp="200n")
     ngrun.run(deck, folder, "stress", expect=[raw])

@@ -1,6 +1,8 @@
 arbtx915 fn: the whole front end from power-up, at the 0 dBm drive
-* The supply ramps from zero over 200 ns (a transient from zero with uic: every node and
-* capacitor starts at 0 V) with LO and baseband off; the bias settles until 1000 ns (at
+* The supply ramps from zero over 200 ns (the transient starts from the operating point with the
+* supply at 0 V, where every node of the chip sits at 0 V and the baseband legs at their common
+* mode: a consistent state, where uic's all-zero start was not, and the trapezoidal rule rang on
+* it) with LO and baseband off; the bias settles until 1000 ns (at
 * slow_cold the beta multiplier starts about 250 ns after the ramp and vlob, with the gate feeds,
 * settles 250 ns later)
 * (vlob is printed at LO start and as its mean over the window, one whole period of the 2 MHz

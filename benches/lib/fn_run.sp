@@ -14,7 +14,7 @@
 .save v(ant) v(arec) v(xdut.vlob) i(vsup) v(xdut.xbias.sr)
 .control
 set filetype=binary
-tran 40p 1700n 0 40p uic
+tran 40p 1700n 0 40p
 meas tran vlob_lo_start_v find v(xdut.vlob) at=1000n
 meas tran vlob_window_v avg v(xdut.vlob) from=1200n to=1700n
 let vlob_shift_pct = 100*abs(vlob_window_v - vlob_lo_start_v)/vlob_lo_start_v
