@@ -141,18 +141,122 @@ startup and loop; chip: iq.
      - 0.046
      - 0.168
 
+Run of 2026-12-20 on commit 9e07715 (the same command: the leaves' extracted netlists with merged
+fingers under the schematic top with the drawn top's wiring, as every row of the sign-off
+configuration runs now; M1 240 um). The stress bench at ff_hot_low stopped on that commit
+("timestep too small" at 0.3 ps of its power-up); its figures there are from commit 8c8e86d,
+which mended it (below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (limit)
+     - ss_hot_low
+     - ff_hot_low
+     - ff_cold_high
+     - ss_bcs
+     - ff_wcs
+   * - gain (>= 8 dB)
+     - 12.18
+     - 14.38
+     - 15.46
+     - 14.57
+     - 12.83
+   * - compression (<= 1 dB)
+     - -0.50
+     - 0.43
+     - -0.15
+     - 0.14
+     - -1.27
+   * - s22 (<= -10 dB)
+     - -15.6
+     - -14.0
+     - -14.1
+     - -13.6
+     - -15.7
+   * - stability_k (>= 1)
+     - 7.6
+     - 8.1
+     - 7.5
+     - 8.9
+     - 6.5
+   * - stability_delta (<= 1)
+     - 0.977
+     - 0.975
+     - 0.975
+     - 0.975
+     - 0.977
+   * - startup (>= 0.95)
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+   * - vlob_phase_margin (>= 45 deg)
+     - 72.6
+     - 72.9
+     - 74.6
+     - 72.3
+     - 74.4
+   * - stress_lv (<= 1.32 V)
+     - 1.19
+     - 1.10
+     - 1.17
+     - 1.24
+     - 1.11
+   * - stress_hv (<= 3 V)
+     - 1.97
+     - 2.07
+     - 2.55
+     - 2.32
+     - 2.17
+   * - spur (<= -40 dBc)
+     - -69.7
+     - -71.8
+     - -74.4
+     - -73.9
+     - -69.5
+   * - harmonics h2 / h3 (dBc, stretch <= -20)
+     - -15.4 / -15.8
+     - -15.6 / -16.4
+     - -15.1 / -15.9
+     - -15.1 / -16.1
+     - -15.4 / -15.9
+   * - idle current (mA; the row binds typical only)
+     - 4.37
+     - 6.04
+     - 4.77
+     - 5.13
+     - 4.14
+   * - M1's least V_DS at the large drive (V)
+     - 0.141
+     - 0.251
+     - 0.449
+     - 0.230
+     - 0.352
+
 What failed
 -----------
 
-No block stopped working and no binding row was missed at a crossed corner. Two figures fall
-outside what the locked corners show:
+No block stopped working and no binding row was missed at a crossed corner, in either run. One
+bench stopped, and two figures fall outside what the locked corners show:
 
-- Idle current: 5.98 mA at ff_hot_low and 5.11 mA at ss_bcs, over the 5 mA of the quiescent row,
+- The stress bench at ff_hot_low (extracted leaves): "timestep too small" 0.3 ps into its
+  power-up, in the supply's bond wire. The power-up started with uic from all nodes at 0 V while
+  the baseband legs sat at their 0.3 V common mode, an inconsistent state on which the
+  trapezoidal rule rang (with gear the run went through but read a 9 V spike at 1.8 ps, as
+  false). Mended: the power-up benches (fn, stress) now start from the operating point with the
+  supply at 0 V, a consistent state; ff_hot_low then reads 1.10 / 2.07 V. The case is kept as
+  the rows stress_lv_ff_low_supply and stress_hv_ff_low_supply of the sign-off configuration
+  (the fast_hot corner at 1.08 V).
+
+- Idle current: 5.98 (6.04 extracted) mA at ff_hot_low and 5.11 (5.13) mA at ss_bcs, over the
+  5 mA of the quiescent row,
   which the specification binds at typical alone (4.52 mA there). The constant-gm bias makes the
   stage currents follow T/R; with bcs passives (low rppd) and a hot die both push the same way.
   It is printed at every locked corner by the stretch row quiescent_corners (first-cut review F5)
   and stated in the datasheet; listed in signoff/pending.
 - Cascode headroom: at ss_hot_low M1 runs 57 mV into triode at the class-AB peaks, worse than
-  slow_cold (-46 mV): the hot slow devices' lower drive lifts M2's V_GS at its current peaks
+  slow_cold (-46 mV; the first run, M1 160 um, schematic): the hot slow devices' lower drive lifts M2's V_GS at its current peaks
   more than the warm threshold lowers it. This is the open headroom item (R7 in signoff/pending),
   whose attempts are recorded in the design review; no row fails there (compression -0.01 dB).
