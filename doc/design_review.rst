@@ -96,8 +96,9 @@ open item stands in ``signoff/pending``.
      - Stability was checked only at idle; class-AB doubles the average gm under drive and could
        let a 2-4 GHz oscillation pass every row.
      - med.
-     - The comp bench reports the largest line from 0.1 to 5 GHz that is no m 914 +- n 2 MHz
-       product, held by a project row to <= -40 dBc.
+     - The comp bench reports the largest line from 0.1 to 5 GHz that is no harmonic of the LO,
+       at the large drive with the baseband at a DC offset (first-cut review F2), held by a
+       project row to <= -40 dBc.
      - comp bench, row spur, at the three corners.
    * - R11
      - vlob carries the LO coupling caps; from a trickle replica it needs microseconds after
@@ -117,7 +118,8 @@ open item stands in ``signoff/pending``.
      - high
      - The top cell arbtx915 is drawn and listed to sign-off as an analog block of its own, with
        DRC and LVS, and the extracted rows run on its extracted netlist.
-     - not built yet: the layout part in the pending list carries this rule.
+     - signoff/core.toml: DRC and LVS of the five drawn cells, the function row on the extracted
+       top at the three corners.
    * - S2
      - Nothing before M1 filters the 2740 MHz line by the 24 dB that the CIM3 budget needs (one
        RC pole gives under 9.5 dB); at slow_cold M1's cubic term and the mixer's term add to
@@ -130,40 +132,157 @@ open item stands in ``signoff/pending``.
 Results of the covering runs
 ----------------------------
 
-Figures from ``signoff run signoff/arbtx915.toml`` in the CI run of 2026-12-19 on commit
-cf89ac6, all simulations of the schematic (no block is drawn yet), at typical / slow_cold /
-fast_hot unless one corner is named. Figures of the model and of extracted netlists do not
+Figures from ``signoff run signoff/arbtx915.toml`` in the CI run (``make test`` on a clean
+clone) of 2026-12-20 on commit 17b4713, at typical / slow_cold / fast_hot unless one corner is
+named. Since that commit every row runs on the extracted leaves (the kit's extraction with each
+device's fingers merged, under the schematic top with the drawn top's wiring as loads;
+doc/layout.rst); the figures of the first cut, on the schematic, are in the CI run of
+2026-12-19 on commit cf89ac6 and in doc/layout.rst beside these. Figures of the model do not
 exist yet.
 
-- R1: gain 12.1 / 9.8 / 13.2 dB (gain bench). Per stage at typical: mixer v_rf/a 0.63, cascode
-  rf to ld1 +20.5 dB, ld1 to M3's gate -2.4 dB, driver ld1 to the antenna -4.4 dB. The chain
-  gives 12.1 dB, not the plan's 14 dB; the open item is the driver, whose output network costs
-  more than the budget's 3 dB.
-- R2: slow_cold 9.8 dB, 1.8 dB over the row (the plan keeps 1.5 dB).
-- R3: S22 -22.9 / -15.2 / -16.3 dB (sp bench). With 100 fF more at lout the slow_cold figure
-  was -13.9 dB in an exploration run of a copy of the sp deck with the driver's first sizes
-  (not a committed bench, and before the bias block's last change).
+- R1: gain 14.2 / 11.5 / 15.8 dB (gain bench), against the plan's 14 dB at typical. Per stage at
+  typical: mixer v_rf/a 0.63, cascode rf to ld1 +22.5 dB, ld1 to M3's gate -2.5 dB, driver ld1
+  to the antenna -4.2 dB. On the first cut's schematic the chain gave 12.1 dB: extraction
+  replaces the pre-layout device description, and M3's lower gate overlap capacitance unloads
+  ld1 (doc/layout.rst).
+- R2: slow_cold 11.5 dB, 3.5 dB over the row (the plan keeps 1.5 dB).
+- R3: S22 -18.2 / -16.0 / -13.9 dB (sp bench, extracted driver and cascode).
 - R4: the cap corners move the MIM by +-10 %: gain at slow_cold (MIM +10 %) above.
-- R5: compression -0.28 / -1.41 / +0.44 dB, signed; the measurement tests hold the exact
+- R5: compression -0.49 / -1.91 / +0.36 dB, signed; the measurement tests hold the exact
   expanding and compressing values.
-- R6 and S2: CIM3 -45.8 / -42.1 / -47.4 dBc at 0 dBm. The 2740 MHz line is -24.8 / -26.4 /
-  -22.5 dBc at rf, -24.9 / -26.6 / -22.5 dBc at M1's gate and -47.4 / -50.5 / -43.5 dBc at
-  M3's gate (cim3 bench). The case's premise holds (nothing before M1 filters the line: it is
-  no lower at M1's gate than at rf, against the budget's -35 dBc), but its failing conclusion
-  does not: the line leaves the mixer 11-15 dB below the -11 dBc the budget assumed (soft sine
-  switching), and CIM3 at slow_cold is 12 dB inside the row. No trap pin was added; the
-  budget's line for M1's gate stays unmet and the cim3 bench prints it.
-- R7: M1's least V_DS at the large drive 0.27 / 0.12 / 0.44 V (comp bench): under the plan's
-  headroom line at slow_cold; open in signoff/pending (R7_headroom). M2 widened from 300 to
-  500 um took it from 0.09 to 0.12 V; 800 um gave 0.13 V for 0.5 dB of gain.
-- R8: greatest sg13_lv voltage 1.18 / 1.24 / 1.11 V, a mixer switch's gate to bulk (vlob plus
-  the LO); on-chip vdd - vss peak 1.24 / 1.12 / 1.36 V (stress bench). The bias block's mirrors
-  and buffer pair are sg13_hv so that the mirrors' off state spans no sg13_lv device.
+- R6 and S2: CIM3 -49.3 / -45.0 / -50.2 dBc at 0 dBm. The 2740 MHz line is -24.7 / -26.2 /
+  -22.4 dBc at rf, -24.7 / -26.4 / -22.3 dBc at M1's gate and -48.5 / -50.3 / -45.1 dBc at
+  M3's gate (cim3 bench). The case's premise holds (nothing before M1 filters the line), but its
+  failing conclusion does not: CIM3 at slow_cold is 15 dB inside the row. No trap pin was added.
+- R7: M1's least V_DS at the large drive 0.28 / 0.12 / 0.45 V (comp bench): under the plan's
+  headroom line at slow_cold; open in signoff/pending (R7_headroom) after three attempts. Each
+  on the schematic at slow_cold (comp bench, and for the third an added probe of M1's PSP
+  saturation voltage, vdss, not committed because an extracted netlist renames the devices):
+  (1) M2 from 300 to 500 um: least V_DS 0.09 to 0.12 V, kept; (2) M2 at 800 um: 0.13 V for
+  0.5 dB of gain, not kept; (3) M1 from 160 to 240 um at the same current (its replica from 4.3 to
+  5.9 um): saturation voltage at the peak 0.161 to 0.145 V, V_DS 0.116 to 0.114 V, so M1 runs
+  31 mV into triode at the peaks instead of 46 mV, with 0.8 dB more gain at slow_cold; kept.
+  The plan's line needs V_DS 81 mV higher still; the lever left is M2's gate above vdd, which the
+  supply does not give. No row fails there: the class-AB expansion holds compression at
+  -1.9 dB at slow_cold.
+- R8: greatest sg13_lv voltage 1.17 / 1.24 / 1.11 V, a mixer switch's gate to bulk (vlob plus
+  the LO) (stress bench). With the start-up broken (the planted fault's state), 1.49 V at
+  fast_hot: signoff/pending (vlob_off_state).
 - R9: comp and cim3 refuse a drive above 0.2 V a leg before simulating (tests); the model part
   is not built yet.
-- R10: largest spur -78.2 / -77.3 / -75.0 dBc (comp bench, row spur).
-- R11: vlob at LO start and its mean over the window differ by 0.04 / 0.01 / 0.04 % (fn bench)
-  and 0.33 / 0.38 / 0.27 % at full scale (stress bench); the vlob buffer's phase margin is
-  73 / 72 / 74 degrees (loop bench).
-- R12: CI took 1140 s (19 minutes) on 8 cores, of which the sign-off's benches 1124 s.
-- S1: not built yet (layout; signoff/pending).
+- R10: largest spur -69.4 / -67.2 / -77.2 dBc at the large drive with the baseband at a DC
+  offset (comp bench, row spur; F2 below).
+- R11: vlob at LO start and its mean over the window differ by 0.02 / 0.31 / 0.02 % (fn bench
+  on the extracted core, core configuration); the vlob buffer's phase margin is 73 / 72 / 74
+  degrees (loop bench).
+- R12: the budget was cut before the core was drawn (runs on the first cut's schematic, at
+  typical, 2026-12-20): trapezoidal integration instead of gear (at reltol 1e-4 gear's steps were
+  set by its error control, 7-8 ps, not by the 10 ps ceiling, and a looser gear moved CIM3 by
+  1.5 dB), 200 ns of settling instead of 300 ns (300 ns kept for the LO leakage), the power-up
+  benches' 10 ps ceiling lifted while nothing moves. Each figure against the CI run of cf89ac6:
+  function 43.68 to 43.69 dB, gain 12.08 to 12.09 dB, compression -0.284 to -0.267 dB, CIM3
+  -45.78 to -45.77 dBc, S22, K and ``|Delta|`` equal to 4 digits, quiescent 4.516 mA both,
+  stress 1.176 / 2.197 V to 1.177 / 2.198 V, phase margin 73.35 to 73.35 degrees; the LO line's
+  floor without mismatch -85.0 dBc (gear, 300 ns) and -86.5 dBc (trapezoidal, 300 ns; -72.6 dBc
+  after 200 ns). CPU time a run at typical: fn 108 s, comp 176 s, stress 158 s, gain 50 s, cim3
+  178 s, iq 40 s (the run folders of the clean-clone CI of 04e9218, on a loaded machine: 340,
+  420, 460, 140 and 560 s a corner, iq under 40 s). The CI run of
+  17b4713, with the drawn core's checks, the new rows and the faults: 1110 s on 8 cores,
+  114 CPU-minutes (user and system time of all its processes), within the 150 CPU-minutes
+  that a 2-core machine finishes in about 75 minutes.
+- S1: the core configuration (signoff/core.toml): DRC and LVS of the five cells pass, and the
+  function row on the extracted top reads 43.7 / 41.3 / 43.1 dB.
+
+Review of the first cut
+-----------------------
+
+One independent review read the first cut's netlists, benches and results and ran the benches
+and exploration decks in a copy, and the measurement code on synthetic records. Each case was
+seen in a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 5 30 21
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - F1
+     - 2nd and 3rd harmonics at the antenna at about -15.5 dBc at the large drive: the class-AB
+       current pulses meet a high-pass match with nothing low-pass after it. No row saw them.
+     - high
+     - Both printed at the large drive at every corner as stretch project rows (<= -20 dBc);
+       the datasheet states the external low-pass filtering an application needs. An on-chip
+       trap is later work.
+     - comp bench (h2_dbc, h3_dbc), rows harmonic2 and harmonic3 (stretch), three corners.
+   * - F2
+     - The spur row was blind near the carrier: it passed over every bin within +-30 MHz of each
+       LO harmonic, so a -10 dBc line at 921 or 2749 MHz read about -42 dBc.
+     - med.
+     - Spurs are judged on a record where only the LO's harmonics are legitimate: the same large
+       drive with the baseband at a DC offset (the same envelope), a window of 100 LO periods;
+       any other line counts, between bins too.
+     - tests with synthetic records (a -10 dBc line at 921, 2749, 1500 and 4500 MHz is read
+       within 4 dB; the carrier's harmonics are passed over); comp bench, row spur.
+   * - F3
+     - The spectrum measurements checked only that the lines they read sit on bins; a strong
+       line off the window's grid (the LO feed-through when the LO and baseband do not fit the
+       window) moved compression by 0.6-3.3 dB and CIM3 by up to 4 dB with no error.
+     - med.
+     - Every spectrum is taken only for a record whose tones (the LO and the baseband, so all
+       their products) the window holds a whole number of periods of; otherwise it is refused.
+     - test: LO 915 MHz with a 1 MHz baseband (wanted line on a bin, LO between bins) is
+       refused, and the same record read without the check is off by more than 0.2 dB.
+   * - F4
+     - The sp bench's operating point at slow_cold converged only through ngspice's transient
+       fallback.
+     - med.
+     - Nodesets on every node of the self-biased loops (pg, ng, sn, sr, vrep, vlob and the vlob
+       buffer's a, y, xo), and rshunt = 1e12 ohm for the extracted bias cell.
+     - sp, startup and loop benches at every corner, with no fallback note.
+   * - F5
+     - Idle current 2.9 / 4.5 / 6.7 mA (slow_cold / typical / fast_hot): the constant-gm bias
+       makes it follow T/R; only the typical row binds it.
+     - low
+     - Printed at every corner (stretch project row quiescent_corners).
+     - iq bench at every corner; the crossed corners in doc/corners.rst.
+   * - F6
+     - The LO and baseband frequencies were written in three files.
+     - low
+     - One file, benches/lib/channel.sp, read by the decks (through frontend.sp) and by the
+       measurements (arbtx915.benches.channel); the model reads it when it is built.
+     - tests: the channel comes from the one file; no front-end deck sets a frequency.
+   * - F7
+     - S22 at slow_cold falls with capacitance added at lout: -13.8 / -12.3 / -10.9 dB at
+       +100 / +200 / +300 fF.
+     - med.
+     - A layout rule: lout's drawn capacitance under 100 fF, reported from the extraction.
+     - the driver's and the top's extractions (doc/layout.rst); sp bench on the extracted
+       driver, rows s22 in signoff/arbtx915.toml and signoff/driver.toml.
+
+Results of the first cut's cases, from the same CI run of 17b4713 (extracted leaves) unless
+another run is named:
+
+- F1: 2nd harmonic -15.5 / -15.3 / -15.7 dBc, 3rd -15.4 / -15.0 / -17.0 dBc at the antenna at
+  the compression row's large drive (comp bench; stretch rows harmonic2 and harmonic3, unmet and
+  listed in signoff/pending): reaching -20 dBc needs about 5 dB more suppression at 1832 and
+  2748 MHz than the match gives. The datasheet (pending) states the external low-pass
+  filtering an application needs.
+- F2: the synthetic -10 dBc lines at 921, 2749, 1500 and 4500 MHz read between -14 and -9.5 dBc
+  (tests); on the chain the largest line that is no LO harmonic reads -69.4 / -67.2 / -77.2 dBc,
+  in the window's bins beside the carrier (904.9 and 923.1 MHz).
+- F3: tests refuse a record with a 915 MHz LO and a 1 MHz baseband (the wanted line on a bin,
+  the LO between bins) and show the wanted line read off by more than 0.2 dB without the check.
+- F4: no bench of any configuration falls back to ngspice's transient operating point (the
+  sign-off runs' notes); before the hints on every loop node, the sp, gain, iq, comp, cim3,
+  cascode and mixer benches did at slow_cold on the extracted cells.
+- F5: idle current 2.87 / 4.54 / 6.86 mA (iq bench; the stretch row quiescent_corners is unmet
+  at fast_hot and listed), 4.10-5.98 mA at the crossed corners (doc/corners.rst).
+- F6: benches/lib/channel.sp; tests that the decks set no frequency of their own and that a
+  missing or zero frequency fails.
+- F7: lout has 11 fF to ground and 127 fF in all on the extracted driver (116 fF of it to ld2,
+  M4's own strips), 130 fF in the extracted top; listed in signoff/pending against the 100 fF
+  line. S22 on the extracted driver meets its row with 3.9 dB to spare at fast_hot (-13.9 dB).
+

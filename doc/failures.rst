@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each failure met while designing, with its cause and its fix. Every figure is a simulation of
-the schematic at the corner named (typical where none is), from the bench named; where no bench
-is named, from an exploration deck of the whole chain or of the block alone (not committed).
+Each failure met while designing, with its cause and its fix. Every figure is a simulation at
+the corner named (typical where none is), from the bench named, of the schematic unless the row
+says extracted; where no bench is named, from an exploration deck of the whole chain or of the
+block alone (not committed). The second table holds the failures met while drawing the core.
 
 .. list-table::
    :header-rows: 1
@@ -98,3 +99,76 @@ is named, from an exploration deck of the whole chain or of the block alone (not
      - With the Miller capacitor on vlob the pull-down dragged y down and put 1.0-1.1 V on MO
        and MA4; moving the capacitor slowed power-up settling at slow_cold past 1000 ns.
      - Not adopted; the series device's gate stays at vss.
+
+Failures met while drawing and extracting the core (2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The supply-decoupling rppd of the cascode and the driver (w 10 um, l 0.2 um, drawn as
+       "5 ohm") could not be drawn: the kit's rppd takes l >= 0.5 um.
+     - The schematic used an l under the PCell's minimum; with the kit's contact ends that
+       resistor simulated as 12.2 ohm, not 5 ohm.
+     - w 16.4 um at l 0.5 um: 12.2 ohm at typical (the value simulated before), 5.2 ohm body and
+       7 ohm ends; the comments say so.
+   * - DRC MIM.g on the 82 x 82 um and 116 x 116 um MIMs.
+     - One MIM may cover at most 75 x 75 um.
+     - Equal units with m = N in the schematics (2 x 58 x 58 um, 4 x 58 x 58 um), the same area
+       within 0.06 %.
+   * - LVS: "port lacks 1 cap_cmim top plate" and DRC MIM.e, TM1.b at a MIM's TopMetal1 tab.
+     - A tab that only meets the MIM's edge leaves the top plate open in the extraction; the
+       PCell insets its plate by a size-dependent amount (0.02-0.41 um).
+     - Tabs start 1-1.5 um inside the plate.
+   * - DRC M1.d-M4.d (minimum metal area) at gate contacts and lone via-stack pads.
+     - A one-cut via stack's own pads are about 0.06 um2.
+     - Pads of 0.44 x 0.44 um (or 3 x 1 stacks and a Metal1 box) where a stack stands alone.
+   * - The mixer's four gate nets unbalanced: gin-gqp coupled 8.5 fF against about 1 fF for the
+       other pairs, and loip and loqp 1.2 fF to the cold node (extracted mixer).
+     - The LO tracks' own sides ran beside each other and the LO MIMs sat close to the cold
+       node's wiring.
+     - vss shields beside every LO track and between the links and the baseband exits, the LO
+       MIMs 6 um further out: the four gate nets within 1.2 fF of each other.
+   * - The mixer's conversion bench read the LO at rf of the copy at rest at -87 dBm instead of
+       its own -96 dBm (extracted mixer).
+     - The two copies (baseband offset and at rest) shared one bias cell: the offset copy's
+       signal reached the other through vb1 and vlob.
+     - One bias cell for each copy.
+   * - The top cell's first drawing: vlob open in LVS, DRC Slt.c.M3 and M1.b.
+     - A stub stopped at the mixer's box edge short of its vlob line 1.5 um inside; a 50 um stub
+       merged with the driver's bus past the 30 um slot rule; a stub entering a leaf by a fixed
+       0.5 um left a notch against the leaf's own metal.
+     - Stubs run inward until they meet the port's metal across their width, at most 25 um
+       wide, and touch a leaf only where its port metal meets the edge.
+   * - The extracted bias cell's operating point at slow_cold fell to ngspice's transient
+       fallback and landed in the zero state (startup bench: ratio_min 0).
+     - The self-biased loops and the extraction's floating nodes leave the matrix nearly
+       singular at -40 C; the schematic converged only with the estimated wire capacitors.
+     - Nodesets on every node of the loops (design review F4) and rshunt = 1e12 ohm in every
+       configuration's options: startup at slow_cold 54.645 mV across RB, as the schematic.
+   * - startup_mismatch: ratio_min down to 0.86 in the mismatch samples at typical, with every
+       sample's core running.
+     - The bench read its 100 us ramp on a second copy of the bias block against the first
+       copy's reference; under mismatch the copies are two draws, about 5 % apart.
+     - One circuit for both ramps: the ramp is altered between two transients, each read
+       against the one operating point.
+   * - The extracted chain simulated ten times slower than the schematic (gain bench at typical:
+       8.5 min against 50 s) and read 19.8 dB of gain against 12.1 dB.
+     - The kit's extraction writes one device a finger (398 MOS instead of about 40), and the
+       kit's model gives a one-finger device a much smaller gate resistance: M3's input
+       conductance at 916 MHz is 0.02 mS finger by finger, 0.64 mS as one 60-finger device and
+       0.70 mS in the schematic (AC runs of M3 alone at typical), which unloaded ld1 (cascode
+       +27.7 dB against +22.4 dB).
+     - Every configuration simulates the extraction with each device's fingers merged into one
+       instance (layout/merge_fingers.py; every extracted capacitor kept): gain 14.2 dB at
+       typical, 59 s (doc/layout.rst).
+   * - With the start-up broken (the planted fault's state) and the LO and full-scale baseband
+       on, a mixer switch holds 1.49 V gate to bulk at fast_hot (1.27 V typical, 1.04 V
+       slow_cold; stress bench on the schematic in a patched copy).
+     - With the bias off, vlob floats and the LO through the gate feeds pumps it to 1.14 V.
+     - Not mended: a pull-down on vlob in the off state puts the buffer's MO at 1.0-1.1 V (see
+       the first table); listed in signoff/pending with its figure.
+

@@ -1,0 +1,116 @@
+Layout of the core
+==================
+
+One klayout.db script draws the core: ``layout/arbtx915.py`` (``make layout``) draws each cell
+from ``layout/CELL.py`` with the kit's PCells for every device, straight wires and via stacks
+(``layout/lyt.py``), one GDS a cell in ``build/layout/`` (never committed). The top cell
+``layout/top.py`` draws the four leaves, reads their sizes and port labels from the drawn cells,
+places them and wires them; the pads stay outside the core and the top's ports are labelled on
+metal at its edge. ``doc/core.png`` is the drawn core (``doc/layout_png.py``).
+
+.. image:: core.png
+
+Floorplan and areas
+-------------------
+
+Signal flow left to right: the mixer (turned 90 degrees, so that rf, the baseband pins, bbcm and
+vlob face the cascode and the LO pins face the core's top and bottom edges), the cascode with the
+bias block above it, then the driver. Supplies run as 8 um TopMetal2 rails along the bottom
+edge with a column to each leaf's supply pin; rf is 90 um of 4 um TopMetal1, ld1 runs from the
+cascode's top to the core's edge with a branch to the driver's input, vb4 crosses the bias block
+on TopMetal2.
+
+Areas (``CELL.area_um2`` of the drawn cells, ``signoff run`` of each cell's configuration):
+
+=========  =============  ===========
+cell       size (um)      area (um2)
+=========  =============  ===========
+mixer_iq   255.0 x 200.6        51153
+cascode    212.7 x 124.6        26502
+driver     248.6 x 122.1        30354
+bias       116.6 x 132.2        15415
+arbtx915   766.9 x 291.8       223781
+=========  =============  ===========
+
+The core is 0.224 mm2, within the plan's 0.25 mm2; the MIMs take about 0.06 mm2 of it.
+
+What is matched, and how
+------------------------
+
+- Mixer (the specification's common-centroid I and Q quads): one row of the sixteen half-switch
+  units (24 um, 3 fingers each) of both quads, in the order S1 S5 S3 S7 S2 S6 S4 S8 and its mirror
+  image, so that each switch's two halves sit symmetrically about the row's centre, with a
+  one-finger dummy tied to vss at each end and a ptap1 ring around the row. rf leaves upward and
+  the cold node downward at the centre. Each LO net has one Metal3 track above the row and one
+  below, in mirrored order, joined by a Metal4 link at a row end: the four LO lines have equal
+  lengths and cross the same nets, with vss shields beside every track. In the extraction the
+  four gate nets lie within 1.2 fF of each other (60.6-61.8 fF to vss) and the four LO pins
+  within 0.1 fF (13.8-13.9 fF); the LO at rf of the extracted mixer with its baseband at rest
+  is -96 dBm (mixer_iq conversion bench; on the schematic -116 to -123 dBm, numerical noise).
+- Bias: the PMOS mirror (MP1, MP2, MPB1, MPB3) as one 42-finger device of 8 um fingers with
+  MP1 and MP2 at its centroid; the core NMOS MN2 MN2 MN1 MN2 MN2 common-centroid; the vlob
+  buffer's input pair MA1/MA2 as one ABBA device.
+- Stages: M1 (24 fingers) under M2 (50 fingers) sharing the d1 bus; M4 as two 60-finger halves
+  mirrored about one lout bus, its n-well tied to ld2 by ntap1s under one NWell box.
+
+The simulated netlist: the extraction with its fingers merged
+-------------------------------------------------------------
+
+The kit's extraction (Magic, through ``signoff extract``) writes one device a finger: 394 MOS
+for the core against 28 in the schematic. Simulated that way, the chain's transients take about
+ten times as long (gain bench at typical: 8.5 min against 50 s), which the CI budget does not
+hold, and the kit's model gives a one-finger device a far smaller gate resistance than the same
+fingers as one device: M3's input conductance at 916 MHz is 0.02 mS finger by finger, 0.64 mS
+as one 60-finger device and 0.70 mS in the schematic (AC runs of M3 alone at typical, an
+exploration deck). Finger by finger, ld1 lost most of its load and the chain read 19.8 dB of
+gain at typical.
+
+So every configuration names its own extracted netlist (``extracted``, the route that the
+sign-off tool offers for a project's own extraction): ``make extracted`` runs the kit's
+extraction of each cell (``signoff extract``) and ``layout/merge_fingers.py`` joins the parallel
+fingers of each device into one instance (w summed, ng the finger count, the junction areas and
+perimeters summed on their nets), as the layout-versus-schematic match does, and keeps every
+extracted capacitor and every passive as extracted. The sign-off tool checks that the netlist
+matches the schematic and holds Magic's capacitance.
+
+What extraction changed
+-----------------------
+
+Extraction also replaces the schematic's pre-layout device description (``pre_layout = 1``:
+larger gate overlap capacitance in the kit's model) with the drawn devices' own, and adds the
+wiring. The top's wiring between the leaves (the extracted top's net capacitance less what the
+leaves' own extractions put there) is 16 fF at rf, 37 fF at ld1, 26 / 43 / 28 fF at vb1 / vb3 /
+vb4, 7.5 fF at vlob, 9 fF at bbcm and 3 fF at lout; the benches of the sign-off configuration,
+which simulate the extracted leaves under the schematic top, add it as loads
+(``benches/lib/top_wires.sp``), and the core's own configuration simulates the extracted top.
+
+lout (first-cut review F7): the driver's extracted lout has 11 fF to ground and 127 fF in all,
+116 fF of it to the fold node ld2 from M4's own interleaved drain and source strips; the top adds
+3 fF. Counted in all, it is over the plan's 100 fF line (listed in signoff/pending); S22 on the
+extracted driver is in the table below.
+
+The rows before and after, typical / slow_cold / fast_hot. Before: the first cut's schematic
+(CI run of 2026-12-19 on commit cf89ac6, gear integration, M1 160 um, estimated 20 fF wire
+loads). After: the extracted leaves with merged fingers under the schematic top with the drawn
+top's wiring (CI run of 2026-12-20 on commit 17b4713, M1 240 um). The spur row's definition
+changed between the two (first-cut review F2), so its figures are not alike.
+
+=================  ===========================  ===========================
+row                schematic (cf89ac6)          extracted (17b4713)
+=================  ===========================  ===========================
+function (dB)      43.7 / 44.5 / 42.9           43.6 / 41.3 / 43.0
+gain (dB)          12.1 / 9.8 / 13.3            14.2 / 11.5 / 15.8
+compression (dB)   -0.28 / -1.41 / +0.44        -0.49 / -1.91 / +0.36
+cim3 (dBc)         -45.8 / -42.1 / -47.4        -49.3 / -45.0 / -50.2
+s22 (dB)           -22.9 / -15.3 / -16.3        -18.2 / -16.0 / -13.9
+lo_leakage (dBc)   -50.6 (typical, 30 samples)  -48.1 (typical, 30 samples)
+quiescent (mA)     4.52 (typical)               4.54 (typical)
+stability_k        11.6 / 11.4 / 12.3           7.6 / 8.2 / 7.2
+stability_delta    0.976 / 0.977 / 0.975        0.976 / 0.977 / 0.975
+stress_lv (V)      1.18 / 1.24 / 1.11           1.17 / 1.24 / 1.11
+stress_hv (V)      2.20 / 1.92 / 2.42           2.27 / 1.98 / 2.53
+vlob phase margin  73.4 / 71.9 / 74.4 deg       73.4 / 71.9 / 74.5 deg
+=================  ===========================  ===========================
+
+The core's own configuration (signoff/core.toml) runs the function row on the extracted top,
+wiring between the leaves included: 43.7 / 41.3 / 43.1 dB in the same CI run.
