@@ -20,7 +20,8 @@ edge with a column to each leaf's supply pin; rf is 90 um of 4 um TopMetal1, ld1
 cascode's top to the core's edge with a branch to the driver's input, vb4 crosses the bias block
 on TopMetal2.
 
-Areas (``CELL.area_um2`` of the drawn cells, ``signoff run`` of each cell's configuration):
+Areas (``CELL.area_um2`` of the drawn cells, ``signoff run`` of each cell's configuration in the
+CI runs of 2026-12-20 on commits 17b4713 and cf4d3fa, which agree):
 
 =========  =============  ===========
 cell       size (um)      area (um2)
@@ -43,10 +44,12 @@ What is matched, and how
   one-finger dummy tied to vss at each end and a ptap1 ring around the row. rf leaves upward and
   the cold node downward at the centre. Each LO net has one Metal3 track above the row and one
   below, in mirrored order, joined by a Metal4 link at a row end: the four LO lines have equal
-  lengths and cross the same nets, with vss shields beside every track. In the extraction the
-  four gate nets lie within 1.2 fF of each other (60.6-61.8 fF to vss) and the four LO pins
-  within 0.1 fF (13.8-13.9 fF); the LO at rf of the extracted mixer with its baseband at rest
-  is -96 dBm (mixer_iq conversion bench; on the schematic -116 to -123 dBm, numerical noise).
+  lengths and cross the same nets, with vss shields beside every track. In the extraction
+  (``make extracted`` in the CI run of cf4d3fa) the four gate nets lie within 1.2 fF of each
+  other (60.6-61.8 fF to vss) and the four LO pins within 0.1 fF (13.8-13.9 fF); the LO at rf of
+  the extracted mixer with its baseband at rest is -96.2 to -97.0 dBm over the three corners
+  (mixer_iq conversion bench, same CI run; schematic runs of the same bench read -116 to
+  -123 dBm, numerical noise).
 - Bias: the PMOS mirror (MP1, MP2, MPB1, MPB3) as one 42-finger device of 8 um fingers with
   MP1 and MP2 at its centroid; the core NMOS MN2 MN2 MN1 MN2 MN2 common-centroid; the vlob
   buffer's input pair MA1/MA2 as one ABBA device.
@@ -79,12 +82,13 @@ What extraction changed
 Extraction also replaces the schematic's pre-layout device description (``pre_layout = 1``:
 larger gate overlap capacitance in the kit's model) with the drawn devices' own, and adds the
 wiring. The top's wiring between the leaves (the extracted top's net capacitance less what the
-leaves' own extractions put there) is 16 fF at rf, 37 fF at ld1, 26 / 43 / 28 fF at vb1 / vb3 /
+leaves' own extractions put there; ``make extracted`` in the CI runs of 17b4713 and cf4d3fa)
+is 16 fF at rf, 37 fF at ld1, 26 / 43 / 28 fF at vb1 / vb3 /
 vb4, 7.5 fF at vlob, 9 fF at bbcm and 3 fF at lout; the benches of the sign-off configuration,
 which simulate the extracted leaves under the schematic top, add it as loads
 (``benches/lib/top_wires.sp``), and the core's own configuration simulates the extracted top.
 
-lout (first-cut review F7): the driver's extracted lout has 11 fF to ground and 127 fF in all,
+lout (first-cut review F7; the same extractions): the driver's extracted lout has 11 fF to ground and 127 fF in all,
 116 fF of it to the fold node ld2 from M4's own interleaved drain and source strips; the top adds
 3 fF. Counted in all, it is over the plan's 100 fF line (listed in signoff/pending); S22 on the
 extracted driver is in the table below.

@@ -1,6 +1,6 @@
 * arbtx915 top-level wiring between the leaves, as loads to vss: what the drawn top cell adds on
 * each net between blocks, from its extraction (the top's net total less what the leaves' own
-* extractions put on the net; signoff extract of the top and the leaves, 2026-12-20). Benches
+* extractions put on the net; make extracted on commit 17b4713, 2026-12-20, extracted). Benches
 * that simulate the extracted leaves under the schematic top (cells/arbtx915.sp), or that wire
 * the leaves themselves, add these; a bench of the extracted top has them in its netlist
 * already. Coupling to other nets is taken to vss here: a slight overestimate of the load.
