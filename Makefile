@@ -8,6 +8,9 @@
 #               `signoff extract`) and its fingers merged (build/merged/CELL.spice), the
 #               netlist that every configuration simulates
 #   make crossed the crossed corners (records/crossed.toml), outside CI: doc/corners.rst
+#   make p1db, make corners5, make datasheet   records too long for CI, into records/ (the
+#               full P1dB sweep; every row at two more corners; the datasheet's curves and
+#               plots)
 
 PYTHON ?= python3
 # The Python with the klayout module (this machine's image sets PYTHON_EXE).
@@ -16,16 +19,24 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= fn
 CORNER ?= typical
 
-.PHONY: run test pytest signoff pending sim layout extracted crossed
+.PHONY: run test pytest signoff pending sim layout extracted crossed p1db corners5 datasheet
 
+# The main job: the core drawn and extracted, then the whole front end simulated at typical
+# from power-up (the fn bench), a line of progress every 30 s, and its figures as a table.
 run: extracted
-	signoff sim signoff/arbtx915.toml fn --corner typical
+	@echo "== simulating the whole front end at typical from power-up (fn bench; about 2 minutes)"
+	@set -e; start=$$(date +%s); \
+	  ( while sleep 30; do echo "   ... simulating, $$(( $$(date +%s) - start )) s"; done ) & hb=$$!; \
+	  trap 'kill $$hb 2>/dev/null' EXIT; \
+	  signoff sim signoff/arbtx915.toml fn --corner typical --out build/run
+	@$(PYTHON) -m arbtx915.runtable build/run/spec/fn/typical
 
 test: pytest extracted signoff pending
 
 # The drawn core, one GDS a cell; the kit's PCell library writes fixed-name files in TMPDIR,
 # so the script gets a folder of its own.
 layout:
+	@echo "== drawing the core with the kit's PCells (build/layout/CELL.gds)"
 	@mkdir -p build/layout/tmp
 	TMPDIR=$(CURDIR)/build/layout/tmp $(KLAYOUT_PYTHON) layout/arbtx915.py build/layout $(LAYOUT_CELLS)
 
@@ -36,11 +47,12 @@ layout:
 LEAVES := mixer_iq cascode driver bias
 TOPS := arbtx915
 extracted: layout
+	@echo "== extracting each drawn cell and merging its fingers (build/merged/CELL.spice)"
 	@mkdir -p build/merged
-	@set -e; for c in $(LEAVES); do \
+	@set -e; for c in $(LEAVES); do echo "   $$c"; \
 	  signoff extract signoff/$$c.toml $$c -D xnet= --out build/extract/$$c --to build/extracted; \
 	  $(PYTHON) layout/merge_fingers.py build/extracted/$$c.spice build/merged/$$c.spice; done
-	@set -e; for c in $(TOPS); do \
+	@set -e; for c in $(TOPS); do echo "   $$c (the core)"; \
 	  signoff extract signoff/core.toml $$c -D xnet= --out build/extract/core --to build/extracted; \
 	  $(PYTHON) layout/merge_fingers.py build/extracted/$$c.spice build/merged/$$c.spice; done
 
@@ -57,6 +69,32 @@ pending:
 
 sim:
 	signoff sim signoff/arbtx915.toml $(BENCH) --corner $(CORNER)
+
+# Records too long for CI; each one's results go to records/ with the commit and command that
+# made them (arbtx915/records.py), a bench that failed at a corner recorded as a failure.
+CORNERS3 := typical,slow_cold,fast_hot
+# The full P1dB sweep on the extracted transistors, with the model's curve beside it.
+p1db: extracted
+	@set +e; signoff sim records/p1db.toml p1db --corner $(CORNERS3) --samples 0 --out build/p1db; \
+	  s=$$?; $(PYTHON) -m arbtx915.records p1db build/p1db records/p1db || s=1; exit $$s
+
+# Every row at slow_hot and fast_cold, beside the three corners of the last sign-off run
+# (CI_VALUES, the values.csv that `make test` leaves).
+CI_VALUES ?= build/signoff/arbtx915/spec/values.csv
+CORNER5_BENCHES := fn gain comp cim3 sp lo iq stress startup loop model
+corners5: extracted
+	@set +e; signoff sim records/corners5.toml $(CORNER5_BENCHES) --corner slow_hot,fast_cold \
+	  --samples 0 --out build/corners5; \
+	  s=$$?; $(PYTHON) -m arbtx915.records corners5 build/corners5 $(CI_VALUES) records/corners5 \
+	  || s=1; exit $$s
+
+# The datasheet's curves: gain against frequency, S22 against frequency and the model's BPSK
+# spectrum at the three corners into records/datasheet/, then the plots (doc/plots.py).
+datasheet: extracted
+	@set +e; signoff sim records/datasheet.toml gainf sp model --corner $(CORNERS3) --samples 0 \
+	  --out build/datasheet; \
+	  s=$$?; $(PYTHON) -m arbtx915.records datasheet build/datasheet records/datasheet || s=1; \
+	  $(PYTHON) doc/plots.py || s=1; exit $$s
 
 # Crossed corners (process, supply, temperature and the passives apart), outside CI.
 CROSSED := ss_hot_low,ff_hot_low,ff_cold_high,ss_bcs,ff_wcs

@@ -99,22 +99,32 @@ def spice_options(config=CONFIG):
     return ".options " + opts
 
 
+def bias_hints(prefix):
+    """The running state of the bias loops as .nodeset lines, a hint to an operating point at
+    full supply (design review F4), for a bench whose bias cell is {prefix}xbias and whose vlob
+    net is {prefix}vlob (prefix "xdut." under the top cell, "" where a bench wires the leaves)."""
+    p = prefix
+    return [".include %s/benches/lib/bias_hint.sp" % os.getcwd(),
+            ".nodeset v(%sxbias.pg)={hint_pg} v(%sxbias.ng)={hint_ng} v(%sxbias.sn)=0 "
+            "v(%sxbias.sr)={hint_sr} v(%sxbias.vrep)={hint_vlob} v(%svlob)={hint_vlob} "
+            "v(%sxbias.y)={hint_y} v(%sxbias.a)={hint_a} v(%sxbias.xo)={hint_xo}"
+            % ((p,) * 9)]
+
+
 def frontend_deck(title, a_leg, saves, control, t_on="0", v_start="{vdd}", t_ramp="1n",
-                  dc_baseband=False):
+                  dc_baseband=False, chan=None):
     """A deck of the whole front end from benches/lib/frontend.sp, at the channel of
-    benches/lib/channel.sp; with dc_baseband the baseband sits at a DC offset (I = a_leg,
-    Q = 0: the same envelope as the tone, with the LO's harmonics the only lines made)."""
+    benches/lib/channel.sp or at chan = (f_lo, f_bb); with dc_baseband the baseband sits at a
+    DC offset (I = a_leg, Q = 0: the same envelope as the tone, with the LO's harmonics the
+    only lines made)."""
     root = os.getcwd()
-    # The running state of the bias loops, a hint to an operating point at full supply (design
-    # review F4); a power-up from zero supply starts from the all-zero operating point instead.
-    hints = [] if v_start == "0" else [
-        ".include %s/benches/lib/bias_hint.sp" % root,
-        ".nodeset v(xdut.xbias.pg)={hint_pg} v(xdut.xbias.ng)={hint_ng} v(xdut.xbias.sn)=0 "
-        "v(xdut.xbias.sr)={hint_sr} v(xdut.xbias.vrep)={hint_vlob} v(xdut.vlob)={hint_vlob} "
-        "v(xdut.xbias.y)={hint_y} v(xdut.xbias.a)={hint_a} v(xdut.xbias.xo)={hint_xo}"]
+    # A power-up from zero supply starts from the all-zero operating point, with no hints.
+    hints = [] if v_start == "0" else bias_hints("xdut.")
     if dc_baseband:
-        f_lo, _ = channel(root)
+        f_lo, _ = chan or channel(root)
         freq = [".param f_lo = %.12g" % f_lo, ".param f_bb = 0"]
+    elif chan:
+        freq = [".param f_lo = %.12g" % chan[0], ".param f_bb = %.12g" % chan[1]]
     else:
         freq = [".include %s/benches/lib/channel.sp" % root]
     return "\n".join([
@@ -142,18 +152,21 @@ def frontend_deck(title, a_leg, saves, control, t_on="0", v_start="{vdd}", t_ram
         ".end", ""])
 
 
-def transient(name, a_leg, nodes, folder=None, settle=T_SETTLE, dc_baseband=False):
+def transient(name, a_leg, nodes, folder=None, settle=T_SETTLE, dc_baseband=False, keep=(),
+              chan=None):
     """One front-end transient from the operating point at leg amplitude a_leg, settle seconds
     and the coherent window; returns node -> (freqs, spectrum) of the window and the raw
     vectors. The window is 500 ns (2 MHz bins); with dc_baseband it is 100 LO periods (bins
-    f_lo/100 apart, sampled at 48 f_lo), as only the LO must be coherent."""
+    f_lo/100 apart, sampled at 48 f_lo), as only the LO must be coherent. The vectors in keep
+    are saved too, with no spectrum taken; chan = (f_lo, f_bb) puts the run on another
+    channel than benches/lib/channel.sp's."""
     if a_leg > FULL_SCALE * (1 + 1e-9):
         raise measure.AboveFullScale("a = %.4g V a leg is above full scale %.3g V"
                                      % (a_leg, FULL_SCALE))
     folder = folder or _env("SIGNOFF_DIR")
     raw = name + ".raw"
-    saved = nodes + [n for n in (BIAS_PROBE,) if n not in nodes]
-    f_lo, f_bb = channel()
+    saved = nodes + [n for n in (BIAS_PROBE,) + tuple(keep) if n not in nodes]
+    f_lo, f_bb = chan or channel()
     if dc_baseband:
         tones, t_len, fs = (f_lo,), CW_PERIODS / f_lo, CW_SAMPLES * f_lo
     else:
@@ -161,7 +174,7 @@ def transient(name, a_leg, nodes, folder=None, settle=T_SETTLE, dc_baseband=Fals
     deck = frontend_deck(name, a_leg, saved,
                          "tran %g %g 0 %g\nwrite %s %s" % (T_STEP, settle + t_len, T_STEP, raw,
                                                           " ".join(saved)),
-                         dc_baseband=dc_baseband)
+                         dc_baseband=dc_baseband, chan=chan)
     ngrun.run(deck, folder, name, expect=[raw])
     vec = rawfile.read_vectors(os.path.join(folder, raw), ["time"] + saved)
     check_bias_running(vec["time"], vec[BIAS_PROBE], name, t_len)

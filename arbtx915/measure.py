@@ -197,6 +197,52 @@ def find_drive(pout_of_a, target_dbm, a_start, tol_db=0.1, full_scale=0.2,
                         ", ".join("a=%.5g V: %.3f dBm" % h for h in history)))
 
 
+def p1db_from_sweep(pin_dbm, gain_db, g_ss_db):
+    """The 1 dB compression point of a measured sweep: the first point, in order of rising
+    input power, whose gain lies more than 1 dB under g_ss_db, interpolated linearly in dB
+    against the point before it. Gain expansion before it is normal (class-AB), so the gain
+    need not fall monotonically. Returns (input dBm, output dBm) or None when no point of the
+    sweep lies 1 dB under (the caller says so plainly)."""
+    pin = [_finite(p, "input power") for p in pin_dbm]
+    gain = [_finite(g, "gain") for g in gain_db]
+    g_ss = _finite(g_ss_db, "small-signal gain")
+    if len(pin) != len(gain) or len(pin) < 2:
+        raise MeasureError("a P1dB sweep needs at least two points of input power and gain, "
+                           "as many of each (%d, %d)" % (len(pin), len(gain)))
+    order = sorted(range(len(pin)), key=lambda k: pin[k])
+    pin = [pin[k] for k in order]
+    gain = [gain[k] for k in order]
+    if any(b == a for a, b in zip(pin, pin[1:])):
+        raise MeasureError("the sweep holds one input power twice")
+    target = g_ss - 1.0
+    if gain[0] < target:
+        raise MeasureError("the sweep's least drive is already past 1 dB of compression "
+                           "(%.3f dB under %.3f dB)" % (g_ss - gain[0], g_ss))
+    for k in range(1, len(pin)):
+        if gain[k] < target:
+            f = (gain[k - 1] - target) / (gain[k - 1] - gain[k])
+            p_in = pin[k - 1] + f * (pin[k] - pin[k - 1])
+            return p_in, p_in + target
+    return None
+
+
+def interpolate_at(x_points, y_points, x):
+    """y at x by straight lines between the points (x rising after sorting); x must lie
+    within the points' span: a record is never extrapolated."""
+    xs = [_finite(v, "abscissa") for v in x_points]
+    ys = [_finite(v, "ordinate") for v in y_points]
+    x = _finite(x, "abscissa")
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise MeasureError("interpolation needs at least two points, as many x as y")
+    order = sorted(range(len(xs)), key=lambda k: xs[k])
+    xs = [xs[k] for k in order]
+    ys = [ys[k] for k in order]
+    if not xs[0] <= x <= xs[-1]:
+        raise MeasureError("%.4g lies outside the points' span %.4g to %.4g"
+                           % (x, xs[0], xs[-1]))
+    return float(np.interp(x, xs, ys))
+
+
 PAIRS = (("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"),
          ("s", "b"))
 GROUND = ("0", "gnd")

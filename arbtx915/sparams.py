@@ -23,18 +23,32 @@ def _mask(f, lo_hi, what):
     return m
 
 
-def figures(path_s2p, band=(902e6, 928e6), span=(0.1e9, 5e9)):
-    """dict(s22_max_db, k_min, delta_max) of a two-port Touchstone file."""
+def _read(path_s2p):
     try:
         net = skrf.Network(str(path_s2p))
     except Exception as e:
         raise SParamError("cannot read %s: %s" % (path_s2p, e))
+    if net.s.ndim != 3 or net.s.shape[1:] != (2, 2):
+        raise SParamError("%s is not a two-port" % path_s2p)
+    if not (np.all(np.isfinite(net.s)) and np.all(np.isfinite(net.f))):
+        raise SParamError("%s holds non-finite values" % path_s2p)
+    return net
+
+
+def s22_db(path_s2p):
+    """(frequencies in Hz, 20 log10 |S22|) of a two-port Touchstone file, every point."""
+    net = _read(path_s2p)
+    s22 = np.abs(net.s[:, 1, 1])
+    if np.any(s22 == 0):
+        raise SParamError("S22 = 0 has no dB value")
+    return [float(f) for f in net.f], [float(v) for v in 20 * np.log10(s22)]
+
+
+def figures(path_s2p, band=(902e6, 928e6), span=(0.1e9, 5e9)):
+    """dict(s22_max_db, k_min, delta_max) of a two-port Touchstone file."""
+    net = _read(path_s2p)
     s = net.s
     f = net.f
-    if s.ndim != 3 or s.shape[1:] != (2, 2):
-        raise SParamError("%s is not a two-port" % path_s2p)
-    if not (np.all(np.isfinite(s)) and np.all(np.isfinite(f))):
-        raise SParamError("%s holds non-finite values" % path_s2p)
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     b = _mask(f, band, "band")
     if np.any(np.abs(s22[b]) == 0):

@@ -248,3 +248,54 @@ def test_harmonic_of_the_wanted_line(order, amp):
         20 * math.log10(amp / 0.5), abs=1e-9)
     with pytest.raises(MeasureError):
         harmonic_dbc(F, X, 916e6, 1)
+
+
+# P1dB of a measured sweep -----------------------------------------------------
+
+def _cubic_sweep(c, pins):
+    """Gain of v_out = v (1 - c v^2) against input power, as dB: the 1 dB point has
+    1 - c v^2 = 10^(-1/20)."""
+    v = np.sqrt(10 ** (np.asarray(pins) / 10))
+    return list(20 * np.log10(1 - c * v ** 2))
+
+
+def test_p1db_from_sweep_of_a_known_cubic_in_both_orders():
+    from arbtx915.measure import p1db_from_sweep
+    c = 0.05
+    v1 = math.sqrt((1 - 10 ** (-1 / 20)) / c)
+    p_want = 20 * math.log10(v1)
+    pins = list(np.arange(-20.0, 5.0, 0.05))
+    gains = _cubic_sweep(c, pins)
+    p_in, p_out = p1db_from_sweep(pins, gains, 0.0)
+    assert p_in == pytest.approx(p_want, abs=0.01)
+    assert p_out == pytest.approx(p_want - 1.0, abs=0.01)
+    p_in2, _ = p1db_from_sweep(pins[::-1], gains[::-1], 0.0)
+    assert p_in2 == pytest.approx(p_in, abs=1e-12)
+
+
+def test_p1db_from_sweep_passes_over_expansion_and_interpolates():
+    from arbtx915.measure import p1db_from_sweep
+    # +0.5 dB of expansion, then the gain falls to -0.5 and -1.5 dB: the point is halfway
+    p_in, p_out = p1db_from_sweep([0, 1, 2, 3], [10.0, 10.5, 9.5, 8.5], 10.0)
+    assert p_in == pytest.approx(2.5)
+    assert p_out == pytest.approx(2.5 + 9.0)
+
+
+def test_p1db_from_sweep_not_reached_or_garbled():
+    from arbtx915.measure import p1db_from_sweep
+    assert p1db_from_sweep([0, 1, 2], [10.0, 9.8, 9.1], 10.0) is None
+    with pytest.raises(MeasureError):
+        p1db_from_sweep([0, 1], [10.0], 10.0)
+    with pytest.raises(MeasureError):
+        p1db_from_sweep([0, 1, 2], [10.0, float("nan"), 8.0], 10.0)
+    with pytest.raises(MeasureError, match="already past"):
+        p1db_from_sweep([0, 1], [8.5, 8.0], 10.0)
+    with pytest.raises(MeasureError, match="twice"):
+        p1db_from_sweep([0, 0, 1], [10.0, 10.0, 8.0], 10.0)
+
+
+def test_interpolate_at_inside_and_outside():
+    from arbtx915.measure import interpolate_at
+    assert interpolate_at([2, 0, 1], [20, 0, 10], 1.5) == pytest.approx(15)
+    with pytest.raises(MeasureError, match="outside"):
+        interpolate_at([0, 1], [0, 10], 1.5)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from arbtx915.ngrun import run
-from arbtx915.sparams import SParamError, figures
+from arbtx915.sparams import SParamError, figures, s22_db
 
 
 def write_s2p(path, rows):
@@ -78,3 +78,14 @@ def test_ngspice_written_touchstone(tmp_path):
     assert got["s22_max_db"] == pytest.approx(20 * np.log10(1 / 7), abs=1e-4)
     assert got["k_min"] == pytest.approx(1.5, abs=1e-5)
     assert got["delta_max"] == pytest.approx(2 / 7, abs=1e-6)
+
+
+def test_s22_db_every_point(tmp_path):
+    rows = [(800e6, 0.0, 0.5, 0.05, 0.5), (915e6, 0.0, 0.5, 0.05, 0.1j),
+            (1e9, 0.0, 0.5, 0.05, -0.2)]
+    f, s = s22_db(write_s2p(tmp_path / "s.s2p", rows))
+    assert f == [800e6, 915e6, 1e9]
+    assert s == pytest.approx([20 * np.log10(0.5), -20.0, 20 * np.log10(0.2)], abs=1e-9)
+    (tmp_path / "bad.s2p").write_text("# Hz S RI R 50\n1e9 0 0 0\n")
+    with pytest.raises(SParamError):
+        s22_db(tmp_path / "bad.s2p")

@@ -1,0 +1,65 @@
+"""The short table that `make run` prints at its end: what the fn bench printed for its run of
+the whole front end at typical, each figure with its name and unit.
+
+Run as ``python3 -m arbtx915.runtable FOLDER``, FOLDER being the fn run's folder (the deck's
+log run.log and the measurement's log post.log, each holding ``name = number`` lines). A
+missing log or figure fails with a message: the table never shows a blank.
+"""
+
+import os
+import re
+import sys
+
+from . import benches
+
+# (figure, what it is, unit), in the order printed.
+ROWS = (
+    ("pout_dbm", "output power, 916 MHz line into the 50 ohm antenna", "dBm"),
+    ("gain_at_drive_db", "conversion gain at this drive", "dB"),
+    ("wanted_margin_db", "916 MHz line over every other line, 900-932 MHz", "dB"),
+    ("cim3_dbc", "CIM3, 908 MHz line", "dBc"),
+    ("lo_leak_dbc", "LO leakage, 914 MHz line", "dBc"),
+    ("image_dbc", "image, 912 MHz line", "dBc"),
+    ("idd_drive_ma", "supply current at this drive", "mA"),
+    ("vlob_shift_pct", "mixer bias vlob, shift from LO start to the window", "%"),
+)
+LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
+
+def figures(folder):
+    """name -> value from the fn run's logs (the last value printed under a name wins)."""
+    found = {}
+    for log in ("run.log", "post.log"):
+        path = os.path.join(folder, log)
+        if not os.path.isfile(path):
+            raise SystemExit("runtable: %s is missing" % path)
+        with open(path, errors="replace") as f:
+            for line in f:
+                m = LINE.match(line)
+                if m:
+                    found[m.group(1)] = float(m.group(2))
+    return found
+
+
+def table(found, title):
+    missing = [name for name, _, _ in ROWS if name not in found]
+    if missing:
+        raise SystemExit("runtable: the run printed no %s" % ", ".join(missing))
+    width = max(len(what) for _, what, _ in ROWS)
+    out = [title, ""]
+    for name, what, unit in ROWS:
+        out.append("  %-*s  %9.2f %s" % (width, what, found[name], unit))
+    return "\n".join(out)
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: python3 -m arbtx915.runtable FN_RUN_FOLDER")
+    a = benches.drive_params()["a_0dbm"]
+    print(table(figures(argv[1]),
+                "arbtx915 at typical (tt, 1.2 V, 27 C), extracted leaves, the 0 dBm drive "
+                "(a = %.0f mV a leg), from power-up:" % (1000 * a)))
+
+
+if __name__ == "__main__":
+    main(sys.argv)
