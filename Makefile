@@ -73,8 +73,11 @@ sim:
 # Records too long for CI; each one's results go to records/ with the commit and command that
 # made them (arbtx915/records.py), a bench that failed at a corner recorded as a failure.
 CORNERS3 := typical,slow_cold,fast_hot
+# Each record draws and extracts the core first; NO_EXTRACT=1 uses build/merged as it stands
+# (to run two records at once after one `make extracted`).
+RECORD_DEPS := $(if $(NO_EXTRACT),,extracted)
 # The full P1dB sweep on the extracted transistors, with the model's curve beside it.
-p1db: extracted
+p1db: $(RECORD_DEPS)
 	@set +e; signoff sim records/p1db.toml p1db --corner $(CORNERS3) --samples 0 --out build/p1db; \
 	  s=$$?; $(PYTHON) -m arbtx915.records p1db build/p1db records/p1db || s=1; exit $$s
 
@@ -82,7 +85,7 @@ p1db: extracted
 # (CI_VALUES, the values.csv that `make test` leaves).
 CI_VALUES ?= build/signoff/arbtx915/spec/values.csv
 CORNER5_BENCHES := fn gain comp cim3 sp lo iq stress startup loop model
-corners5: extracted
+corners5: $(RECORD_DEPS)
 	@set +e; signoff sim records/corners5.toml $(CORNER5_BENCHES) --corner slow_hot,fast_cold \
 	  --samples 0 --out build/corners5; \
 	  s=$$?; $(PYTHON) -m arbtx915.records corners5 build/corners5 $(CI_VALUES) records/corners5 \
@@ -90,7 +93,7 @@ corners5: extracted
 
 # The datasheet's curves: gain against frequency, S22 against frequency and the model's BPSK
 # spectrum at the three corners into records/datasheet/, then the plots (doc/plots.py).
-datasheet: extracted
+datasheet: $(RECORD_DEPS)
 	@set +e; signoff sim records/datasheet.toml gainf sp model --corner $(CORNERS3) --samples 0 \
 	  --out build/datasheet; \
 	  s=$$?; $(PYTHON) -m arbtx915.records datasheet build/datasheet records/datasheet || s=1; \
