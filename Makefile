@@ -76,9 +76,11 @@ CORNERS3 := typical,slow_cold,fast_hot
 # Each record draws and extracts the core first; NO_EXTRACT=1 uses build/merged as it stands
 # (to run two records at once after one `make extracted`).
 RECORD_DEPS := $(if $(NO_EXTRACT),,extracted)
+# The commit the record is made on, taken before its run starts.
+RECORD_COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')
 # The full P1dB sweep on the extracted transistors, with the model's curve beside it.
 p1db: $(RECORD_DEPS)
-	@set +e; signoff sim records/p1db.toml p1db --corner $(CORNERS3) --samples 0 --out build/p1db; \
+	@set +e; export RECORD_COMMIT="$(RECORD_COMMIT)"; signoff sim records/p1db.toml p1db --corner $(CORNERS3) --samples 0 --out build/p1db; \
 	  s=$$?; $(PYTHON) -m arbtx915.records p1db build/p1db records/p1db || s=1; exit $$s
 
 # Every row at slow_hot and fast_cold, beside the three corners of the last sign-off run
@@ -86,7 +88,7 @@ p1db: $(RECORD_DEPS)
 CI_VALUES ?= build/signoff/arbtx915/spec/values.csv
 CORNER5_BENCHES := fn gain comp cim3 sp lo iq stress startup loop model
 corners5: $(RECORD_DEPS)
-	@set +e; signoff sim records/corners5.toml $(CORNER5_BENCHES) --corner slow_hot,fast_cold \
+	@set +e; export RECORD_COMMIT="$(RECORD_COMMIT)"; signoff sim records/corners5.toml $(CORNER5_BENCHES) --corner slow_hot,fast_cold \
 	  --samples 0 --out build/corners5; \
 	  s=$$?; $(PYTHON) -m arbtx915.records corners5 build/corners5 $(CI_VALUES) records/corners5 \
 	  || s=1; exit $$s
@@ -94,7 +96,7 @@ corners5: $(RECORD_DEPS)
 # The datasheet's curves: gain against frequency, S22 against frequency and the model's BPSK
 # spectrum at the three corners into records/datasheet/, then the plots (doc/plots.py).
 datasheet: $(RECORD_DEPS)
-	@set +e; signoff sim records/datasheet.toml gainf sp model --corner $(CORNERS3) --samples 0 \
+	@set +e; export RECORD_COMMIT="$(RECORD_COMMIT)"; signoff sim records/datasheet.toml gainf sp model --corner $(CORNERS3) --samples 0 \
 	  --out build/datasheet; \
 	  s=$$?; $(PYTHON) -m arbtx915.records datasheet build/datasheet records/datasheet || s=1; \
 	  $(PYTHON) doc/plots.py || s=1; exit $$s

@@ -79,8 +79,7 @@ def block_deck(title, body, saves, control):
     """A deck of a model block run: the corner's models and the sign-off netlist (the leaves),
     the board harness and the drawn top's wiring loads, the run's own circuit (body), the bias
     hints for a bias cell instanced as xbias, the configuration's options and the vectors to
-    keep (saves; None keeps all). No top cell:
-    the block runs wire the leaves themselves."""
+    keep (saves; None keeps all). No top cell: the block runs wire the leaves themselves."""
     root = _root()
     return "\n".join([
         "arbtx915 %s" % title,
@@ -130,7 +129,8 @@ def z1_lines(z1, f):
 
 def mixer_run(folder, a):
     """The mixer's small-signal parameters from one run at leg amplitude a: dict with k_i,
-    k_q, lo (L, V peak phasor of e1), z1 (ohm) and the wanted e1 phasor per volt."""
+    k_q, lo (L, the LO line's peak phasor in e1, V), z1 (ohm) and v_rf_over_e1 (how far the
+    cascode stage loads rf: |v(rf)| over |e1| at the wanted line)."""
     root = _root()
     f_lo, f_bb = benches.channel()
     f_inj = f_lo + 3 * f_bb
@@ -158,20 +158,37 @@ def mixer_run(folder, a):
     def ph(node, f):
         return phasor(t, vec[node], f, tones, benches.T_WINDOW, 40e9)
 
-    # The test current SIN(0 I f) = I sin(w t) = Re{-j I e^{j w t}} flows into rf; Vp1's
-    # current flows out of rf into the cascode stage.
-    v_inj, i_inj = ph("v(rf)", f_inj), ph("i(vp1)", f_inj)
-    z1 = v_inj / (-1j * I_INJ - i_inj)
+    # The test current SIN(0 I f) = I sin(w t) = Re{-j I e^{j w t}} flows into rf.
+    z1 = output_impedance(ph("v(rf)", f_inj), ph("i(vp1)", f_inj), -1j * I_INJ)
 
-    def thevenin(f):
-        return ph("v(rf)", f) + z1 * ph("i(vp1)", f)
+    def e1(f):
+        return thevenin(ph("v(rf)", f), ph("i(vp1)", f), z1)
 
-    w = thevenin(f_lo + f_bb)
-    m = thevenin(f_lo - f_bb)
-    # e1 = k_i I + j k_q Q + L with I = a cos, Q = a sin: the wanted line (f_lo + f_bb) is
-    # a (k_i + k_q)/2 and the image (f_lo - f_bb) a (k_i - k_q)/2.
-    return {"k_i": (w + m) / a, "k_q": (w - m) / a, "lo": thevenin(f_lo), "z1": z1,
+    w = e1(f_lo + f_bb)
+    k_i, k_q = iq_gains(w, e1(f_lo - f_bb), a)
+    return {"k_i": k_i, "k_q": k_q, "lo": e1(f_lo), "z1": z1,
             "v_rf_over_e1": abs(ph("v(rf)", f_lo + f_bb)) / abs(w)}
+
+
+def output_impedance(v, i_load, i_inj):
+    """A source's output impedance from a test current i_inj injected into its output node,
+    where the node's voltage is v and i_load flows on into the load: the source takes
+    i_inj - i_load, so Z = v / (i_inj - i_load) (phasors at the test frequency, where the
+    source itself makes nothing)."""
+    return v / (i_inj - i_load)
+
+
+def thevenin(v, i_load, z):
+    """A source's Thevenin voltage from its terminal voltage v, the current i_load it drives
+    into its load and its output impedance z: e = v + z i_load."""
+    return v + z * i_load
+
+
+def iq_gains(wanted, image, a):
+    """(k_i, k_q) of e1 = k_i I + j k_q Q + L from the wanted (f_lo + f_bb) and image
+    (f_lo - f_bb) phasors of e1 under I = a cos, Q = a sin: e1's envelope is
+    a (k_i + k_q)/2 e^{j w_bb t} + a (k_i - k_q)/2 e^{-j w_bb t} + L."""
+    return (wanted + image) / a, (wanted - image) / a
 
 
 def _stage_body(z1, f_w, source, driver=True):
@@ -214,7 +231,7 @@ def stages_small_signal(folder, z1):
     ngrun.run(deck, folder, "model_ac", expect=[raw_g, raw_n])
     ac = rawfile.read_vectors(os.path.join(folder, raw_g), ["v(ld1)", "i(vp2)", "v(ant)"])
     v_ld1, i_p2, v_ant = (complex(ac[k][0]) for k in ("v(ld1)", "i(vp2)", "v(ant)"))
-    e2 = v_ld1 + z2 * i_p2
+    e2 = thevenin(v_ld1, i_p2, z2)
     nvec = rawfile.read_vectors(os.path.join(folder, raw_n), ["onoise_spectrum"] + rppd)
     s_out = float(abs(nvec["onoise_spectrum"][0])) ** 2
     s_rppd = sum(float(abs(nvec[n][0])) ** 2 for n in rppd)
@@ -281,7 +298,7 @@ def stages_cw(folder, z1, z2, e_levels):
     for e, t_end in zip(e_levels, ends):
         v_ld1, i_p2, v_ant = (phasor(tt, vec[n], f_w, (f_w,), t_win, fs, t_end)
                               for n in ("v(ld1)", "i(vp2)", "v(ant)"))
-        out.append((complex(e), v_ld1 + z2 * i_p2, v_ant))
+        out.append((complex(e), thevenin(v_ld1, i_p2, z2), v_ant))
     return out
 
 

@@ -12,6 +12,7 @@ never left out.
 
 import csv
 import datetime
+import io
 import os
 import re
 import subprocess
@@ -27,7 +28,10 @@ class RecordError(Exception):
 
 
 def commit():
-    """The commit the working tree stands on, with '+changes' when it differs from it."""
+    """The commit the run was made on: RECORD_COMMIT as the make target took it before the
+    run started, else the working tree's commit now, with a note when the tree differs."""
+    if os.environ.get("RECORD_COMMIT"):
+        return os.environ["RECORD_COMMIT"]
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                               text=True, check=True).stdout.strip()
@@ -44,15 +48,42 @@ def header(what, command):
             "# on commit %s, %s" % (commit(), datetime.date.today().isoformat())]
 
 
-def figures(log_path):
-    """name -> value of the 'name = number' lines of a bench's log."""
-    found = {}
+def figures(log_path, found=None):
+    """name -> value of the 'name = number' lines of a bench's log (added to found, if given;
+    the last value printed under a name wins)."""
+    found = {} if found is None else found
     with open(log_path, errors="replace") as f:
         for line in f:
             m = LINE.match(line)
             if m:
                 found[m.group(1)] = float(m.group(2))
     return found
+
+
+def read_record(path):
+    """(the '#' header lines without their '# ', the rows as dicts) of a record CSV."""
+    if not os.path.isfile(path):
+        raise RecordError("%s is missing" % path)
+    with open(path) as f:
+        lines = f.read().splitlines()
+    head = [ln[2:].strip() for ln in lines if ln.startswith("#")]
+    rows = list(csv.DictReader(io.StringIO("\n".join(ln for ln in lines
+                                                       if not ln.startswith("#")))))
+    if not rows:
+        raise RecordError("%s holds no rows" % path)
+    return head, rows
+
+
+def write_between(path, begin, end, lines):
+    """Replace the text from the line begin to the line end of a document with lines (both
+    markers kept); a document without its markers fails."""
+    with open(path) as f:
+        text = f.read()
+    pat = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
+    if not pat.search(text):
+        raise RecordError("%s has no markers %r ... %r" % (path, begin, end))
+    with open(path, "w") as f:
+        f.write(pat.sub(lambda m: "\n".join([begin] + lines + [end]), text))
 
 
 def corners(out, bench):

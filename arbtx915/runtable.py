@@ -7,10 +7,9 @@ missing log or figure fails with a message: the table never shows a blank.
 """
 
 import os
-import re
 import sys
 
-from . import benches
+from . import benches, records
 
 # (figure, what it is, unit), in the order printed.
 ROWS = (
@@ -23,7 +22,6 @@ ROWS = (
     ("idd_drive_ma", "supply current at this drive", "mA"),
     ("vlob_shift_pct", "mixer bias vlob, shift from LO start to the window", "%"),
 )
-LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
 def figures(folder):
@@ -33,11 +31,7 @@ def figures(folder):
         path = os.path.join(folder, log)
         if not os.path.isfile(path):
             raise SystemExit("runtable: %s is missing" % path)
-        with open(path, errors="replace") as f:
-            for line in f:
-                m = LINE.match(line)
-                if m:
-                    found[m.group(1)] = float(m.group(2))
+        records.figures(path, found)
     return found
 
 
@@ -57,8 +51,8 @@ def main(argv):
         raise SystemExit("usage: python3 -m arbtx915.runtable FN_RUN_FOLDER")
     a = benches.drive_params()["a_0dbm"]
     print(table(figures(argv[1]),
-                "arbtx915 at typical (tt, 1.2 V, 27 C), extracted leaves, the 0 dBm drive "
-                "(a = %.0f mV a leg), from power-up:" % (1000 * a)))
+                "arbtx915 at typical (tt, 1.2 V, 27 C), extracted leaves, from power-up,\n"
+                "at the 0 dBm drive (a = %.0f mV a leg):" % (1000 * a)))
 
 
 if __name__ == "__main__":

@@ -90,8 +90,9 @@ open item stands in ``signoff/pending``.
      - The model bench sets its large drive from the model's small-signal gain; no bench drives
        above full scale (it exits non-zero saying so); a collapsed wanted line prints the
        small-signal gap.
-     - comp and cim3 refuse a drive above 0.2 V a leg (measure tests of the drive search); the
-       model bench and the Q-swap fault are not built yet (pending).
+     - comp, cim3 and the model bench refuse a drive above 0.2 V a leg (measure tests of the
+       drive search); the planted fault model_q_swap (loqp and loqn swapped in the top cell)
+       fails model_agreement at every corner with the gap printed and no simulator error.
    * - R10
      - Stability was checked only at idle; class-AB doubles the average gm under drive and could
        let a 2-4 GHz oscillation pass every row.
@@ -252,7 +253,8 @@ seen in a run.
      - The LO and baseband frequencies were written in three files.
      - low
      - One file, benches/lib/channel.sp, read by the decks (through frontend.sp) and by the
-       measurements (arbtx915.benches.channel); the model reads it when it is built.
+       measurements (arbtx915.benches.channel); the model bench writes both into the model's
+       parameter file, and the record benches move the channel by one argument.
      - tests: the channel comes from the one file; no front-end deck sets a frequency.
    * - F7
      - S22 at slow_cold falls with capacitance added at lout: -13.8 / -12.3 / -10.9 dB at

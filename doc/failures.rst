@@ -172,3 +172,17 @@ Failures met while drawing and extracting the core (2026-12-20):
      - Not mended: a pull-down on vlob in the off state puts the buffer's MO at 1.0-1.1 V (see
        the first table); listed in signoff/pending with its figure.
 
+   * - The model bench's noise run wrote no output: "no data saved for Noise analysis".
+     - The deck's .save list named only node voltages, and ngspice keeps nothing of a noise
+       analysis outside a .save list.
+     - The small-signal deck has no .save line; it writes the total output noise and the
+       kit's poly resistors' own vectors, named from the netlist's rppd instances (ngspice's
+       per-device noise vectors of the PSP model repeat names, and those of r3_cmc hold spaces,
+       so "write all" gives a file no reader can take).
+   * - The stages' CW staircase read 2.6 to 4.4 deg of AM-PM, and 0.1 dB of gain under the .ac
+       value, at its least level (typical, extracted).
+     - With the 40 ps step ceiling of the chain runs, the trapezoidal rule's frequency warping,
+       (w h)^2 / 12 = 0.4 % at 916 MHz, detunes the tanks wherever the signal is small enough
+       for the error control to take the ceiling.
+     - The CW run has a 10 ps ceiling: its least level agrees with .ac within 0.03 dB and
+       0.4 deg; the model's small-signal point is the .ac gain itself.
