@@ -84,7 +84,7 @@ p1db: $(RECORD_DEPS)
 	  s=$$?; $(PYTHON) -m arbtx915.records p1db build/p1db records/p1db || s=1; exit $$s
 
 # Every row at slow_hot and fast_cold, beside the three corners of the last sign-off run
-# (CI_VALUES, the values.csv that `make test` leaves).
+# (CI_VALUES, the values.csv that `make test` leaves; CI_RUN may name that run in words).
 CI_VALUES ?= build/signoff/arbtx915/spec/values.csv
 CORNER5_BENCHES := fn gain comp cim3 sp lo iq stress startup loop model
 corners5: $(RECORD_DEPS)

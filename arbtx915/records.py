@@ -181,8 +181,9 @@ def corners5(out, ci_values, dest, command):
                 rows.append((r["row"], r["where"], r["value"], r["unit"], source))
     os.makedirs(dest, exist_ok=True)
     with open(os.path.join(dest, "corners5.csv"), "w", newline="") as f:
-        f.write("\n".join(header("every row at five corners: the CI run's three (%s) and "
-                                 "the two of make corners5" % ci_values, command)) + "\n")
+        f.write("\n".join(header("every row at five corners: the three of the sign-off run "
+                                 "%s and the two of make corners5"
+                                 % os.environ.get("CI_RUN", ci_values), command)) + "\n")
         w = csv.writer(f)
         w.writerow(["row", "corner", "value", "unit", "run"])
         for r in rows:

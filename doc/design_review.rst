@@ -138,8 +138,9 @@ clone) of 2026-12-20 on commit 17b4713, at typical / slow_cold / fast_hot unless
 named. Since that commit every row runs on the extracted leaves (the kit's extraction with each
 device's fingers merged, under the schematic top with the drawn top's wiring as loads;
 doc/layout.rst); the figures of the first cut, on the schematic, are in the CI run of
-2026-12-19 on commit cf89ac6 and in doc/layout.rst beside these. Figures of the model do not
-exist yet.
+2026-12-19 on commit cf89ac6 and in doc/layout.rst beside these. The model's figures (R9) are
+from the model bench of the same configuration (signoff sim at the three corners, 2026-12-20,
+on commit 29fcac1; the CI run of the landing gives the same).
 
 - R1: gain 14.2 / 11.5 / 15.8 dB (gain bench), against the plan's 14 dB at typical. Per stage at
   typical: mixer v_rf/a 0.63, cascode rf to ld1 +22.5 dB, ld1 to M3's gate -2.5 dB, driver ld1
@@ -169,8 +170,14 @@ exist yet.
 - R8: greatest sg13_lv voltage 1.17 / 1.24 / 1.11 V, a mixer switch's gate to bulk (vlob plus
   the LO) (stress bench). With the start-up broken (the planted fault's state), 1.49 V at
   fast_hot: signoff/pending (vlob_off_state).
-- R9: comp and cim3 refuse a drive above 0.2 V a leg before simulating (tests); the model part
-  is not built yet.
+- R9: comp, cim3 and the model bench refuse a drive above 0.2 V a leg before simulating
+  (tests). The model bench sets its large drive from the model's small-signal gain (76.8 /
+  83.8 / 51.3 mV a leg for +2 / 0 / 0 dBm linear). On the clean design the model's compression
+  there is -0.48 / -1.91 / +0.32 dB against the transistors' -0.49 / -1.92 / +0.36 dB, an error
+  of 0.016 / 0.010 / 0.033 dB (row model_agreement, at most 0.5 dB), with the small-signal gains
+  0.05 / 0.07 / -0.04 dB apart. With the planted Q swap the chain's 916 MHz line falls 44.8 dB
+  under the image at typical and the bench prints the small-signal gap, 44.9 dB, as the error,
+  with no simulator error (a patched copy at typical; CI runs the fault at every corner).
 - R10: largest spur -69.4 / -67.2 / -77.2 dBc at the large drive with the baseband at a DC
   offset (comp bench, row spur; F2 below).
 - R11: vlob at LO start and its mean over the window differ by 0.02 / 0.31 / 0.02 % (fn bench
@@ -284,6 +291,10 @@ another run is named:
   at fast_hot and listed), 4.10-5.98 mA at the crossed corners (doc/corners.rst).
 - F6: benches/lib/channel.sp; tests that the decks set no frequency of their own and that a
   missing or zero frequency fails.
+- AM-PM (checked and holding in the same review, for the model to carry): the model's tables
+  carry it, from the stages' CW staircase on the extracted cells at typical: the cascode stage
+  -1.0 deg and the driver +13.9 deg at the large drive, against small signal; -13.6 and +6.9
+  deg at full scale (model bench; the model_params.json of its run).
 - F7: lout has 11 fF to ground and 127 fF in all on the extracted driver (116 fF of it to ld2,
   M4's own strips), 130 fF in the extracted top; listed in signoff/pending against the 100 fF
   line. S22 on the extracted driver meets its row with 3.9 dB to spare at fast_hot (-13.9 dB).
