@@ -86,10 +86,12 @@ def main(argv):
         return {c: p1db[(c, name)] for c in CORNERS if (c, name) in p1db}
 
     ext, mod = "extracted", "model"
-    # (parameter, conditions, unit, digits, source, per-corner values)
+    # (parameter, conditions, unit, digits, source, per-corner values or (min, typ, max))
     items = [
-        ("Wanted line", "LO 2 MHz below, 2 MHz baseband", "MHz", 0, "specification",
-         {c: 916.0 for c in CORNERS}),
+        ("Supply voltage", "", "V", 2, "specification", (1.08, 1.2, 1.32)),
+        ("Temperature", "", "°C", 0, "specification", (-40.0, 27.0, 85.0)),
+        ("Output band (wanted line)", "measured at 916 MHz: LO 914 MHz, baseband 2 MHz", "MHz",
+         0, "specification", (902.0, 916.0, 928.0)),
         ("Small-signal conversion gain", "P_av = −30 dBm", "dB", 1, ext, row("gain", min)),
         ("Output P1dB", "916 MHz line", "dBm", 1, ext + ", make p1db", rec("p1db_out_dbm")),
         ("Output P1dB", "916 MHz line", "dBm", 1, mod, printed("model", "p1db_out_dbm")),
@@ -159,10 +161,13 @@ def main(argv):
            "   * - parameter", "     - conditions", "     - min", "     - typ", "     - max",
            "     - unit", "     - source"]
     for name, cond, unit, digits, src, vals in items:
-        vs = [vals[c] for c in CORNERS if c in vals]
-        lo = min(vs) if len(vs) > 1 else None
-        hi = max(vs) if len(vs) > 1 else None
-        typ = vals.get("typical")
+        if isinstance(vals, tuple):
+            lo, typ, hi = vals
+        else:
+            vs = [vals[c] for c in CORNERS if c in vals]
+            lo = min(vs) if len(vs) > 1 else None
+            hi = max(vs) if len(vs) > 1 else None
+            typ = vals.get("typical")
         out += ["   * - %s" % name, "     - %s" % (cond or "—"),
                 "     - %s" % (_fmt(lo, digits) if lo is not None else "—"),
                 "     - %s" % _fmt(typ, digits),
