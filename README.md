@@ -115,9 +115,10 @@ command, which judges every figure against the locked limits. Only a last line o
     make run      # draw and extract the core, then the whole front end at typical from power-up
     make test     # measurement tests, the drawn core, `signoff run` on every configuration, the open items
 
-`make run` takes about five minutes on one core: it prints each step as it starts and a line
-every 30 s while it simulates, and ends with a short table of what the run measured (output
-power, the wanted line's margin, CIM3, LO leakage, image and the supply current at that drive).
+`make run` took 2 minutes 5 seconds here (one core busy): it prints each step as it starts and
+a line every 30 s while it simulates, and ends with a short table of what the run measured
+(output power, the wanted line's margin, CIM3, LO leakage, image and the supply current at that
+drive), all at typical on the extracted leaves.
 `make sim BENCH=cim3 CORNER=slow_cold` runs one bench at one corner while designing. Records
 too long for CI write their results into `records/` with the commit and command that made them:
 `make p1db` (the full P1dB sweep on the extracted transistors, with the model's curve),
