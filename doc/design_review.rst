@@ -221,9 +221,10 @@ seen in a run.
      - 2nd and 3rd harmonics at the antenna at about -15.5 dBc at the large drive: the class-AB
        current pulses meet a high-pass match with nothing low-pass after it. No row saw them.
      - high
-     - Both printed at the large drive at every corner as stretch project rows (<= -20 dBc);
-       the datasheet states the external low-pass filtering an application needs. An on-chip
-       trap is later work.
+     - Both printed at the large drive at every corner as stretch project rows (<= -20 dBc).
+       The application circuit gets two series L-C traps from lout to ground (board side of its
+       bond wire; 8.2 nH + 0.8 pF, 1.5 nH + 1.5 pF) with L3 retuned to 6.8 nH; the datasheet
+       gives the parts. An on-chip trap is later work.
      - comp bench (h2_dbc, h3_dbc), rows harmonic2 and harmonic3 (stretch), three corners.
    * - F2
      - The spur row was blind near the carrier: it passed over every bin within +-30 MHz of each
@@ -267,18 +268,27 @@ seen in a run.
      - S22 at slow_cold falls with capacitance added at lout: -13.8 / -12.3 / -10.9 dB at
        +100 / +200 / +300 fF.
      - med.
-     - A layout rule: lout's drawn capacitance under 100 fF, reported from the extraction.
+     - A layout rule: lout's drawn capacitance under 100 fF, reported from the extraction;
+       M4's drain strips cut back to their top 5 um of contacts to meet it.
      - the driver's and the top's extractions (doc/layout.rst); sp bench on the extracted
        driver, rows s22 in signoff/arbtx915.toml and signoff/driver.toml.
 
 Results of the first cut's cases, from the same CI run of 17b4713 (extracted leaves) unless
 another run is named:
 
-- F1: 2nd harmonic -15.5 / -15.3 / -15.7 dBc, 3rd -15.4 / -15.0 / -17.0 dBc at the antenna at
-  the compression row's large drive (comp bench; stretch rows harmonic2 and harmonic3, unmet and
-  listed in signoff/pending): reaching -20 dBc needs about 5 dB more suppression at 1832 and
-  2748 MHz than the match gives. The datasheet (pending) states the external low-pass
-  filtering an application needs.
+- F1: before the traps, 2nd harmonic -15.5 / -15.3 / -15.7 dBc and 3rd -15.4 / -15.0 /
+  -17.0 dBc at the antenna at the compression row's drive (CI run of 17b4713). A linear model
+  of the output network (M4's drain current into lout, R_loss, lout's capacitance, the pads,
+  C3, C4, both bond wires, L3, the antenna) showed the path from lout to the antenna only 1.2
+  and 1.7 dB weaker at the 2nd and 3rd harmonic than at the carrier. Of the ways judged
+  there, a larger C4 with the 1 nH rfout bond wire gives 3-5 dB of low-pass for part of the
+  match, and L3 replaced by an L-C pair about 4 dB; shunt traps at lout, resonating with its
+  bond wire, divert the harmonic currents before C3: about 31 dB more suppression by the
+  model, kept across the band's harmonics and +-0.05 pF of part tolerance. With them (and
+  lout's trimmed drawing, F7) the harmonics read -46.6 / -46.3 dBc at typical and -47.0 /
+  -48.8 dBc at fast_hot (comp bench on the extracted leaves, 2026-12-20); the CI run of the
+  landing gives every corner (rows harmonic2 and harmonic3). The traps cost about 0.4 dB of
+  gain.
 - F2: the synthetic -10 dBc lines at 921, 2749, 1500 and 4500 MHz read between -14 and -9.5 dBc
   (tests); on the chain the largest line that is no LO harmonic reads -69.4 / -67.2 / -77.2 dBc,
   in the window's bins beside the carrier (904.9 and 923.1 MHz).
@@ -295,7 +305,20 @@ another run is named:
   carry it, from the stages' CW staircase on the extracted cells at typical: the cascode stage
   -1.0 deg and the driver +13.9 deg at the large drive, against small signal; -13.6 and +6.9
   deg at full scale (model bench; the model_params.json of its run).
-- F7: lout has 11 fF to ground and 127 fF in all on the extracted driver (116 fF of it to ld2,
-  M4's own strips), 130 fF in the extracted top; listed in signoff/pending against the 100 fF
-  line. S22 on the extracted driver meets its row with 3.9 dB to spare at fast_hot (-13.9 dB).
+- F7: lout had 11 fF to ground and 127 fF in all on the extracted driver: 82 fF to ld2 and
+  29 fF to vb4 from M4's 10 um Metal1 drain strips, each 0.62 um from two full-length source
+  strips and beside the gate fingers. Three drawings cut the strips back, the diffusion left
+  as drawn (the same device; DRC clean and LVS matched each time; signoff run of the driver's
+  configuration and the sp bench at slow_cold and fast_hot, extracted, in a copy of the
+  project, 2026-12-20): (1) the drain strips keep their top 3 um of contacts: 66.9 fF, S22 at
+  fast_hot -13.55 dB against -13.91 dB; (2) the source strips also keep only their bottom
+  3 um: 49.3 fF, the same S22; (3) the drain strips keep their top 5 um (14 of 29 contacts):
+  83.8 fF, S22 at fast_hot -13.65 dB. Drawing (3) is kept, the least cut that meets the rule:
+  lout now reads 83.8 fF on the extracted driver and 87.0 fF in the extracted top (48.7 fF to
+  ld2, 19.0 fF to vb4, 13.7 fF to vss; make extracted, 2026-12-20). The case's premise held
+  only in part: at slow_cold S22 moved by under 0.1 dB for 60-78 fF taken off (the match's
+  best point sits near 908 MHz there, where S22 is flat), and at fast_hot, where the best
+  point is already above the band, each fF taken off moves it further up. The drain current
+  now runs the rest of each finger in the silicided diffusion, about 0.15 ohm in all at an
+  estimated 7 ohm/sq against lout's 100 ohm; the capacitance-only extraction does not see it.
 

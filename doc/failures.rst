@@ -186,3 +186,14 @@ Failures met while drawing and extracting the core (2026-12-20):
        for the error control to take the ceiling.
      - The CW run has a 10 ps ceiling: its least level agrees with .ac within 0.03 dB and
        0.4 deg; the model's small-signal point is the .ac gain itself.
+   * - Harmonics at the antenna about -15 dBc at the large drive (first-cut review F1).
+     - The output match is a high-pass L section with only C4 and the rfout bond wire after it:
+       the path from lout to the antenna is 1.2 and 1.7 dB weaker at the 2nd and 3rd harmonic
+       than at the carrier (linear model of the output network).
+     - Two series L-C traps from lout (board side of its bond wire) to ground, resonating near
+       1.83 and 2.75 GHz, with L3 retuned from 15.4 to 6.8 nH: about -46 dBc each.
+   * - lout at 127 fF in all, over the 100 fF layout rule (first-cut review F7).
+     - M4's full-length Metal1 drain strips run 0.62 um from its source strips (ld2) and beside
+       its gate fingers (vb4) over 1200 um of device width.
+     - The drain strips keep only their top 5 um of contacts and Metal1, the diffusion as
+       drawn: 83.8 fF; deeper cuts (49-67 fF) cost S22 at fast_hot more for nothing gained.

@@ -88,10 +88,15 @@ vb4, 7.5 fF at vlob, 9 fF at bbcm and 3 fF at lout; the benches of the sign-off 
 which simulate the extracted leaves under the schematic top, add it as loads
 (``benches/lib/top_wires.sp``), and the core's own configuration simulates the extracted top.
 
-lout (first-cut review F7; the same extractions): the driver's extracted lout has 11 fF to ground and 127 fF in all,
-116 fF of it to the fold node ld2 from M4's own interleaved drain and source strips; the top adds
-3 fF. Counted in all, it is over the plan's 100 fF line (listed in signoff/pending); S22 on the
-extracted driver is in the table below.
+lout (first-cut review F7): in the extractions of 17b4713 and cf4d3fa the driver's lout had
+11 fF to ground and 127 fF in all, 82 fF of it to the fold node ld2 and 29 fF to vb4 from M4's
+10 um Metal1 drain strips beside its source strips and gate fingers (the figure of 116 fF to
+ld2 given here before was misread). M4's drain strips now keep only their top 5 um of contacts
+and Metal1 (layout/driver.py, trim_strips; the diffusion as drawn, so the same device): lout
+reads 83.8 fF in all on the extracted driver and 87.0 fF in the extracted top (48.7 fF to ld2,
+19.0 fF to vb4, 13.7 fF to vss; make extracted, 2026-12-20), under the plan's 100 fF line. The
+attempts and what they did to S22 are in the design review, case F7. The table below is from
+before that change.
 
 The rows before and after, typical / slow_cold / fast_hot. Before: the first cut's schematic
 (CI run of 2026-12-19 on commit cf89ac6, gear integration, M1 160 um, estimated 20 fF wire

@@ -15,8 +15,51 @@ vss rail; Metal5 MIM bottom plates; TopMetal1 MIM top plates and the in, g3, vb4
 and vdd runs.
 """
 
+import klayout.db as db
+
 import lyt
-from cascode import finger_cell, fit_via, gate_feed, mim, ptap
+from cascode import FINGER, finger_cell, fit_via, gate_feed, mim, ptap
+
+
+def trim_strips(ly, cell, keep_drain=None, keep_source=None):
+    """Cuts a finger cell's Metal1 source/drain strips and their contacts back along the finger:
+    the drain strips (odd: up to the bus over the device) keep the contacts of their top
+    keep_drain um, the source strips (even: down to the bus under it) those of their bottom
+    keep_source um (None: the whole strip). The diffusion stays as drawn, so the device and its
+    junctions are the same; the cut Metal1 no longer runs beside the other terminal's strips.
+    The device's PCell instance is flattened into the cell so that its strips can be cut."""
+    for inst in list(cell.each_inst()):
+        if inst.cell.name.startswith(("pmosHV", "nmosHV", "pmos", "nmos")):
+            inst.flatten()
+    d = ly.dbu
+    m1, m1p, co = (lyt.layer(ly, "Metal1"), lyt.layer(ly, "Metal1", 2), lyt.layer(ly, "Cont"))
+    strips = sorted((s for s in cell.shapes(m1).each() if s.is_box()
+                     and abs(s.box.height() * d - FINGER) < 1e-6 and s.box.bottom == 0),
+                    key=lambda s: s.box.left)
+    for i, s in enumerate(strips):
+        keep = keep_drain if i % 2 else keep_source
+        if keep is None:
+            continue
+        x1, x2 = s.box.left, s.box.right
+        lo, hi = ((FINGER - keep) / d, FINGER / d) if i % 2 else (0.0, keep / d)
+        kept = []
+        for c in list(cell.shapes(co).each_overlapping(db.Box(x1, 0, x2, round(FINGER / d)))):
+            b = c.box
+            if b.bottom >= lo - 1 and b.top <= hi + 1:
+                kept.append(b)
+            else:
+                cell.shapes(co).erase(c)
+        y1 = min(b.bottom for b in kept) - round(0.07 / d)
+        y2 = max(b.top for b in kept) + round(0.07 / d)
+        if i % 2 == 0:
+            y1 = 0
+        else:
+            y2 = round(FINGER / d)
+        for L in (m1, m1p):
+            for t in list(cell.shapes(L).each_overlapping(db.Box(x1 + 1, 1, x2 - 1, 2))):
+                if t.is_box() and t.box.left == x1 and t.box.right == x2:
+                    cell.shapes(L).erase(t)
+            cell.shapes(L).insert(db.Box(x1, y1, x2, y2))
 
 
 def draw(ly):
@@ -37,6 +80,14 @@ def draw(ly):
     g4 = 1.5
     m4, w4 = finger_cell(ly, "driver_m4", "pmosHV", "600u", "0.4u", 60, top_bus=3.0,
                          bot_bus=4.0, m2w=0.3, stub=True, top_gap=g4)
+    # lout's drawn capacitance (under 100 fF with the top's wiring, first-cut review F7) is
+    # mostly M4's drain strips beside its source strips (ld2) and gate fingers (vb4) along the
+    # 10 um fingers: each drain strip keeps only its top 5 um of contacts (14 of 29), where its
+    # Metal2 stub leaves; the drain current runs the rest of the finger in the silicided
+    # diffusion, about 0.15 ohm in all at an estimated 7 ohm/sq, against lout's 104 ohm. No
+    # deeper cut: the output match sits above the band at fast_hot, and every fF taken from
+    # lout moves it further up.
+    trim_strips(ly, m4, keep_drain=5.0)
     x3 = 92.0
     x4 = x3 + (w3 - w4) / 2
     y3 = 14.9                       # M3 Activ 4.9..14.9 (mirrored), ls2 bus 0..4

@@ -16,8 +16,25 @@
 .param l1_nh = 14
 * L2 resonates the driver's fold node ld2.
 .param l2_nh = 14
-* L3 shunt arm of the high-pass L match that lifts 50 ohm to about 180 ohm at lout.
-.param l3_nh = 15.4
+* L3 shunt arm of the high-pass L match that lifts 50 ohm to about 180 ohm at lout. The two
+* harmonic traps beside it are capacitive at 916 MHz (-j170 and -j107 ohm), so L3 is 6.8 nH, not
+* 15.4 nH: with its bond wire the shunt at lout is +j102 ohm at the carrier (+j94 before), which
+* keeps lout near 100 ohm in all (97 + j0 against 101 + j8 ohm, linear network estimate).
+.param l3_nh = 6.8
+* Harmonic traps at lout (board side of its bond wire), series L-C to ground: each resonates
+* with the lout bond wire near a harmonic of the carrier, so lout is shorted there and the
+* class-AB stages' current pulses do not reach the antenna through the high-pass match.
+* Small L with large C: the notch is wide (1804-1856 and 2706-2784 MHz, the harmonics of the
+* 902-928 MHz band) and a +-0.05 pF part tolerance moves it by 3.1 % (2nd) and 1.7 % (3rd).
+*   2nd harmonic: 8.2 nH + 0.8 pF (series resonance with the 1 nH bond wire: 1.86 GHz)
+*   3rd harmonic: 1.5 nH + 1.5 pF (with the bond wire alone: 2.60 GHz; with L3 and the 2nd
+*   trap inductive beside it, the null at lout falls at about 2.76 GHz, the 2nd at 1.84 GHz)
+.param lt2_nh = 8.2
+.param ct2_pf = 0.8
+.param lt3_nh = 1.5
+.param ct3_pf = 1.5
+* Series resistance of an off-chip C0G capacitor (ESR) at these frequencies.
+.param resr = 0.2
 * Inductor series resistance for Q = 30 at 916 MHz, per nH.
 .param rq_per_nh = '2*3.14159265*916e6*1e-9/30'
 
@@ -84,6 +101,13 @@ XL2 nl2 vsup arb_ind lnh={l2_nh}
 Xplo lout arb_pad
 Xbwl3 lout nl3 arb_bondwire
 XL3 nl3 0 arb_ind lnh={l3_nh}
+* Traps for the 2nd and 3rd harmonics at lout (their values above).
+XLT2 nl3 nt2 arb_ind lnh={lt2_nh}
+CT2 nt2 nt2r {ct2_pf*1p}
+RT2 nt2r 0 {resr}
+XLT3 nl3 nt3 arb_ind lnh={lt3_nh}
+CT3 nt3 nt3r {ct3_pf*1p}
+RT3 nt3r 0 {resr}
 * rfout: pad, bond wire to the antenna.
 Xprf rfout arb_pad
 Xbwrf rfout ant arb_bondwire
