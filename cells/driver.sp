@@ -4,7 +4,8 @@
 * M4 (PMOS, common gate at vb4) carries the RF current from the fold node to lout; its n-well is
 * tied to its source because ld2 swings above vdd. At lout, L3 (off chip, to ground) resonates
 * the node and R_loss sets the output resistance for S22; C3 (series) and C4 (shunt at rfout)
-* finish the match to the 50 ohm antenna. No MIM shunt sits at lout.
+* finish the match to the 50 ohm antenna. No MIM shunt sits at lout. The board also puts two
+* series L-C traps from lout to ground for the 2nd and 3rd harmonics (benches/lib/board.sp).
 
 .subckt driver in vb3 vb4 ld2 ls2 lout rfout vdd vss
 * Input coupling from ld1: 4.5 pF (55 x 55 um MIM), about three times the gate's 1.5 pF.

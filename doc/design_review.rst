@@ -298,7 +298,20 @@ another run is named:
   sign-off runs' notes); before the hints on every loop node, the sp, gain, iq, comp, cim3,
   cascode and mixer benches did at slow_cold on the extracted cells.
 - F5: idle current 2.87 / 4.54 / 6.86 mA (iq bench; the stretch row quiescent_corners is unmet
-  at fast_hot and listed), 4.10-5.98 mA at the crossed corners (doc/corners.rst).
+  at fast_hot and listed), 4.10-5.98 mA at the crossed corners (doc/corners.rst). The beta
+  multiplier's reference follows V_T/R_B: V_T rises 3300 ppm/K while rppd moves 170 ppm/K; the
+  kit's rsil rises 3100 ppm/K (rhigh falls 2300 ppm/K, the wrong way). Two attempts on the
+  schematic in a copy of the project (2026-12-20), typical / slow_cold / fast_hot: (1) R_B as
+  rsil, w 1 um, l 1250 um: iq 3.58 / 2.91 / 4.76 mA, gain 10.5 / 10.8 / 10.7 dB, every row
+  run held, but an operating-point run put ff, 1.32 V, -40 C at 5.40 mA (the temperature term
+  over-corrected); (2) R_B as rppd (2.5 kohm) in series with rsil (6.4 kohm): iq 3.46 / 2.60 /
+  4.79 mA (4.66 mA at ff, 1.32 V, -40 C), gain 10.1 / 9.7 / 10.7 dB against 12.8 / 10.6 dB
+  unchanged on the schematic, CIM3 -41.7 / -41.2 / -43.1 dBc, start-up 1 at every corner and
+  in 20 mismatch samples at typical (at slow_cold one mismatch sample's operating point fell
+  to the zero state before its ramp, a bench hint that the new node lacks). Neither is taken:
+  what remains at fast_hot is the process term (fast devices with low resistors, about 1.38
+  times typical), so 5 mA there caps typical near 3.5 mA, about 2.5 dB of gain and 4 dB of
+  CIM3 for a stretch row, with the bias cell to draw again (915 um of rsil).
 - F6: benches/lib/channel.sp; tests that the decks set no frequency of their own and that a
   missing or zero frequency fails.
 - AM-PM (checked and holding in the same review, for the model to carry): the model's tables

@@ -9,7 +9,7 @@ devices' bias-dependent Cgs; the quads' cold side is AC-grounded on chip.
 
 ```
  BBIP,BBIN ─┐  ┌───────────┐ rf  ┌─────────┐ ld1 ═L1═ VDD    ┌──────────┐ ld2 ═L2═ VDD
- BBQP,BBQN ─┼─▶│ mixer_iq  ├────▶│ cascode ├──────┬────────▶│  driver  ├──── lout ═L3═ GND
+ BBQP,BBQN ─┼─▶│ mixer_iq  ├────▶│ cascode ├──────┬────────▶│  driver  ├──── lout ═L3, 2f+3f traps═ GND
  LOIP..LOQN ─┘ │ 2 quads   │     │ M1 lv   │      C1        │ M3 hv in │ C3,C4 ─▶ RFOUT ═bw═ 50 Ω
                │ cold side │     │ M2 hv   │                │ M4 hv p  │
                │ AC-ground │     │ Cex1    │ ls1═Ls1        │ Cex2     │ ls2═Ls2
