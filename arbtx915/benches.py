@@ -107,8 +107,9 @@ def bias_hints(prefix):
     return [".include %s/benches/lib/bias_hint.sp" % os.getcwd(),
             ".nodeset v(%sxbias.pg)={hint_pg} v(%sxbias.ng)={hint_ng} v(%sxbias.sn)=0 "
             "v(%sxbias.sr)={hint_sr} v(%sxbias.vrep)={hint_vlob} v(%svlob)={hint_vlob} "
-            "v(%sxbias.y)={hint_y} v(%sxbias.a)={hint_a} v(%sxbias.xo)={hint_xo}"
-            % ((p,) * 9)]
+            "v(%sxbias.y)={hint_y} v(%sxbias.a)={hint_a} v(%sxbias.xo)={hint_xo} "
+            "v(%svb1)={hint_vb1} v(%svb3)={hint_vb3} v(%svb4)={hint_vb4}"
+            % ((p,) * 12)]
 
 
 def frontend_deck(title, a_leg, saves, control, t_on="0", v_start="{vdd}", t_ramp="1n",

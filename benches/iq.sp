@@ -21,6 +21,7 @@ Xwires xdut.rf ld1 xdut.vb1 xdut.vb3 xdut.vb4 xdut.vlob xdut.bbcm vss top_wires
 .nodeset v(xdut.xbias.pg)={hint_pg} v(xdut.xbias.ng)={hint_ng} v(xdut.xbias.sn)=0
 + v(xdut.xbias.sr)={hint_sr} v(xdut.xbias.vrep)={hint_vlob} v(xdut.vlob)={hint_vlob}
 + v(xdut.xbias.y)={hint_y} v(xdut.xbias.a)={hint_a} v(xdut.xbias.xo)={hint_xo}
++ v(xdut.vb1)={hint_vb1} v(xdut.vb3)={hint_vb3} v(xdut.vb4)={hint_vb4}
 .save i(vsup)
 .control
 tran 40p 400n 0 40p

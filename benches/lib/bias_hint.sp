@@ -12,3 +12,11 @@
 .param hint_y = {vdd - 0.430 + 0.483*(vdd - 1.2)}
 .param hint_a = {vdd - 0.418 + 0.483*(vdd - 1.2)}
 .param hint_xo = {hint_vlob + 0.03}
+* The replicas' outputs to the stages, hints too: with the board's harmonic traps the sp bench's
+* operating point at slow_cold fell to the transient fallback with the nine hints above alone,
+* and converged at once with these (operating points of the sp bench, extracted, 2026-12-20:
+* vb1 0.563 / 0.486 / 0.418 V, vb3 0.800 / 0.732 / 0.668 V, vb4 0.263 / 0.462 / 0.658 V at
+* slow_cold / typical / fast_hot).
+.param hint_vb1 = {0.486 - 0.607*(vdd - 1.2)}
+.param hint_vb3 = {0.732 - 0.551*(vdd - 1.2)}
+.param hint_vb4 = {0.462 + 1.647*(vdd - 1.2)}
