@@ -1,10 +1,16 @@
 """Writes the datasheet's table of electrical characteristics (doc/datasheet.rst, between its
 two markers) from a sign-off run and the recorded sweeps.
 
-    python3 doc/datasheet.py SIGNOFF_BUILD "RUN"
+    python3 doc/datasheet.py SIGNOFF_BUILD "RUN" LO_OUT "LO_RUN"
 
 SIGNOFF_BUILD is the build/signoff folder of a `make test` run (its values.csv files, the
-benches' logs and the core's report.json); RUN names that run (command, commit, date). The
+benches' logs and the core's report.json); RUN names that run (command, commit, date). LO_OUT
+is the out folder of `signoff sim signoff/arbtx915.toml lo --samples 0` at the three corners
+(the lo bench's nominal sample: the sign-off run has its mismatch samples at typical alone),
+named by LO_RUN; the fn bench's own LO and image lines are not used, as its window follows a
+power-up by 200 ns only, and at slow_cold it still holds the settling (LO line -46.8 dBc
+there against -72.9 dBc in the lo bench's window, 300 ns after starting from the operating
+point). The
 recorded sweeps are read from records/p1db/summary.csv (make p1db). Every figure is given with
 its source: extracted (the kit's extraction of the drawn leaves, fingers merged), model (the
 Python system model built from block runs on the extracted leaves) or the specification's
@@ -65,9 +71,9 @@ def _fmt(v, digits):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) != 5:
         raise SystemExit(__doc__)
-    build, run = argv[1], argv[2]
+    build, run, lo_out, lo_run = argv[1:5]
     rows = _values(build)
     p1db_run, p1db = _record("records/p1db/summary.csv")
 
@@ -80,6 +86,17 @@ def main(argv):
             v = _printed(build, bench, c).get(name)
             if v is not None:
                 out[c] = v * scale
+        return out
+
+    def lo_nominal(name):
+        out = {}
+        for c in CORNERS:
+            path = os.path.join(lo_out, "spec", "lo", c, "command.log")
+            if not os.path.isfile(path):
+                raise SystemExit("datasheet: %s is missing" % path)
+            v = records.figures(path).get(name)
+            if v is not None:
+                out[c] = v
         return out
 
     def rec(name):
@@ -104,9 +121,10 @@ def main(argv):
         ("CIM3, 908 MHz", "0 dBm output", "dBc", 1, ext, row("cim3")),
         ("LO leakage, 914 MHz", "0 dBm output, worst of 30 mismatch samples", "dBc", 1, ext,
          row("lo_leakage")),
-        ("LO leakage, 914 MHz", "the typical 0 dBm drive, no mismatch", "dBc", 1, ext,
-         printed("fn", "lo_leak_dbc")),
-        ("Image, 912 MHz", "the typical 0 dBm drive", "dBc", 1, ext, printed("fn", "image_dbc")),
+        ("LO leakage, 914 MHz", "the typical 0 dBm drive, no mismatch", "dBc", 1,
+         ext + ", lo bench", lo_nominal("lo_leak_dbc")),
+        ("Image, 912 MHz", "the typical 0 dBm drive, no mismatch", "dBc", 1, ext + ", lo bench",
+         lo_nominal("image_dbc")),
         ("2nd harmonic at the antenna", "compression row's drive, no filter", "dBc", 1, ext,
          row("harmonic2")),
         ("3rd harmonic at the antenna", "compression row's drive, no filter", "dBc", 1, ext,
@@ -151,12 +169,13 @@ def main(argv):
         figs = json.load(f)["figures"]
 
     out = [BEGIN, "",
-           "Figures from ``%s`` unless the source says ``make p1db`` (%s). Minimum and "
+           "Figures from ``%s`` unless the source says ``make p1db`` (%s) or lo bench "
+           "(its nominal sample, ``%s``). Minimum and "
            "maximum are over the three sign-off corners (typical; slow_cold: ss, 1.08 V, "
            "−40 °C, wcs passives; fast_hot: ff, 1.32 V, 85 °C, bcs passives); where a figure "
            "exists at typical alone, it stands in the typical column. Source: extracted, the "
            "transistors with the drawn leaves' extracted netlists; model, the Python system "
-           "model built from block runs on those netlists." % (run, p1db_run), "",
+           "model built from block runs on those netlists." % (run, p1db_run, lo_run), "",
            ".. list-table::", "   :header-rows: 1", "",
            "   * - parameter", "     - conditions", "     - min", "     - typ", "     - max",
            "     - unit", "     - source"]

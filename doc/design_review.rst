@@ -138,9 +138,11 @@ clone) of 2026-12-20 on commit 17b4713, at typical / slow_cold / fast_hot unless
 named. Since that commit every row runs on the extracted leaves (the kit's extraction with each
 device's fingers merged, under the schematic top with the drawn top's wiring as loads;
 doc/layout.rst); the figures of the first cut, on the schematic, are in the CI run of
-2026-12-19 on commit cf89ac6 and in doc/layout.rst beside these. The model's figures (R9) are
-from the model bench of the same configuration (signoff sim at the three corners, 2026-12-20,
-on commit 29fcac1; the CI run of the landing gives the same).
+2026-12-19 on commit cf89ac6 and in doc/layout.rst beside these. The model's figures (R9), the
+harmonics (F1) and the figures after the board's harmonic traps and lout's trimmed drawing are
+from the CI run (``make test`` on a clean clone) of 2026-12-20 on commit 5366dbb; the traps
+took 0.4 dB of gain: 13.8 / 11.0 / 15.5 dB, compression -0.47 / -1.89 / +0.34 dB, CIM3 -48.6
+/ -43.2 / -50.5 dBc, S22 -21.0 / -15.6 / -13.8 dB, LO leakage -48.5 dBc worst of 30 samples.
 
 - R1: gain 14.2 / 11.5 / 15.8 dB (gain bench), against the plan's 14 dB at typical. Per stage at
   typical: mixer v_rf/a 0.63, cascode rf to ld1 +22.5 dB, ld1 to M3's gate -2.5 dB, driver ld1
@@ -171,13 +173,13 @@ on commit 29fcac1; the CI run of the landing gives the same).
   the LO) (stress bench). With the start-up broken (the planted fault's state), 1.49 V at
   fast_hot: signoff/pending (vlob_off_state).
 - R9: comp, cim3 and the model bench refuse a drive above 0.2 V a leg before simulating
-  (tests). The model bench sets its large drive from the model's small-signal gain (76.8 /
-  83.8 / 51.3 mV a leg for +2 / 0 / 0 dBm linear). On the clean design the model's compression
-  there is -0.48 / -1.91 / +0.32 dB against the transistors' -0.49 / -1.92 / +0.36 dB, an error
-  of 0.016 / 0.010 / 0.033 dB (row model_agreement, at most 0.5 dB), with the small-signal gains
-  0.05 / 0.07 / -0.04 dB apart. With the planted Q swap the chain's 916 MHz line falls 44.8 dB
-  under the image at typical and the bench prints the small-signal gap, 44.9 dB, as the error,
-  with no simulator error (a patched copy at typical; CI runs the fault at every corner).
+  (tests). The model bench sets its large drive from the model's small-signal gain (80.7 /
+  88.2 / 53.7 mV a leg for +2 / 0 / 0 dBm linear). On the clean design the model's compression
+  there is -0.46 / -1.89 / +0.31 dB against the transistors' -0.47 / -1.90 / +0.34 dB, an error
+  of 0.015 / 0.004 / 0.030 dB (row model_agreement, at most 0.5 dB), with the small-signal gains
+  0.05 / 0.07 / -0.04 dB apart. With the planted Q swap the chain's 916 MHz line falls 44.9 /
+  46.0 / 43.5 dB under the image and the bench prints the small-signal gap, 44.9 / 45.9 /
+  43.7 dB, as the error, with no simulator error (the fault's runs in the CI run of 5366dbb).
 - R10: largest spur -69.4 / -67.2 / -77.2 dBc at the large drive with the baseband at a DC
   offset (comp bench, row spur; F2 below).
 - R11: vlob at LO start and its mean over the window differ by 0.02 / 0.31 / 0.02 % (fn bench
@@ -197,7 +199,13 @@ on commit 29fcac1; the CI run of the landing gives the same).
   420, 460, 140 and 560 s a corner, iq under 40 s). The CI run of
   17b4713, with the drawn core's checks, the new rows and the faults: 1110 s on 8 cores,
   114 CPU-minutes (user and system time of all its processes), within the 150 CPU-minutes
-  that a 2-core machine finishes in about 75 minutes.
+  that a 2-core machine finishes in about 75 minutes. The model bench adds a mixer run, the
+  stages' .ac, .noise and CW runs and two transients of the chain at each corner (about
+  3.8 CPU-minutes a corner, the three corners run alone at once), and its fault a mixer run
+  and one chain transient a corner: the CI run of 5366dbb took 1394 s on 8 cores and 142.9
+  CPU-minutes; the run before it (6f93270, the same benches but for three bias hints) took
+  1392 s and 118.7 CPU-minutes while a record ran beside it, so the figure moves by a fifth
+  between runs on this machine and keeps about 7 minutes of the budget in hand.
 - S1: the core configuration (signoff/core.toml): DRC and LVS of the five cells pass, and the
   function row on the extracted top reads 43.7 / 41.3 / 43.1 dB.
 
