@@ -94,9 +94,11 @@ corners5: $(RECORD_DEPS)
 	  || s=1; exit $$s
 
 # The datasheet's curves: gain against frequency, S22 against frequency and the model's BPSK
-# spectrum at the three corners into records/datasheet/, then the plots (doc/plots.py).
+# spectrum at the three corners into records/datasheet/, with the lo bench's nominal sample
+# (the datasheet's LO and image lines: doc/datasheet.py takes build/datasheet as its LO_OUT),
+# then the plots (doc/plots.py).
 datasheet: $(RECORD_DEPS)
-	@set +e; export RECORD_COMMIT="$(RECORD_COMMIT)"; signoff sim records/datasheet.toml gainf sp model --corner $(CORNERS3) --samples 0 \
+	@set +e; export RECORD_COMMIT="$(RECORD_COMMIT)"; signoff sim records/datasheet.toml gainf sp model lo --corner $(CORNERS3) --samples 0 \
 	  --out build/datasheet; \
 	  s=$$?; $(PYTHON) -m arbtx915.records datasheet build/datasheet records/datasheet || s=1; \
 	  $(PYTHON) doc/plots.py || s=1; exit $$s

@@ -196,7 +196,7 @@ def main(argv):
             collect(argv[2], argv[3], "make p1db", [("p1db", ["p1db.csv"])])
         elif len(argv) == 4 and argv[1] == "datasheet":
             collect(argv[2], argv[3], "make datasheet",
-                    [("gainf", ["gainf.csv"]), ("model", ["model_psd.csv"])])
+                    [("gainf", ["gainf.csv"]), ("model", ["model_psd.csv"]), ("lo", [])])
             s22_csv(argv[2], argv[3], "make datasheet")
         elif len(argv) == 5 and argv[1] == "corners5":
             corners5(argv[2], argv[3], argv[4], "make corners5")
