@@ -140,7 +140,8 @@ device's fingers merged, under the schematic top with the drawn top's wiring as 
 doc/layout.rst); the figures of the first cut, on the schematic, are in the CI run of
 2026-12-19 on commit cf89ac6 and in doc/layout.rst beside these. The model's figures (R9), the
 harmonics (F1) and the figures after the board's harmonic traps and lout's trimmed drawing are
-from the CI run (``make test`` on a clean clone) of 2026-12-20 on commit 5366dbb; the traps
+from the CI runs (``make test`` on a clean clone) of 2026-12-20 on commits 5366dbb and 06a26c5,
+whose figures agree to the last digit; the traps
 took 0.4 dB of gain: 13.8 / 11.0 / 15.5 dB, compression -0.47 / -1.89 / +0.34 dB, CIM3 -48.6
 / -43.2 / -50.5 dBc, S22 -21.0 / -15.6 / -13.8 dB, LO leakage -48.5 dBc worst of 30 samples.
 
@@ -179,7 +180,8 @@ took 0.4 dB of gain: 13.8 / 11.0 / 15.5 dB, compression -0.47 / -1.89 / +0.34 dB
   of 0.015 / 0.004 / 0.030 dB (row model_agreement, at most 0.5 dB), with the small-signal gains
   0.05 / 0.07 / -0.04 dB apart. With the planted Q swap the chain's 916 MHz line falls 44.9 /
   46.0 / 43.5 dB under the image and the bench prints the small-signal gap, 44.9 / 45.9 /
-  43.7 dB, as the error, with no simulator error (the fault's runs in the CI run of 5366dbb).
+  43.7 dB, as the error, with no simulator error (the fault's runs in the CI runs of 5366dbb
+  and 06a26c5).
 - R10: largest spur -69.4 / -67.2 / -77.2 dBc at the large drive with the baseband at a DC
   offset (comp bench, row spur; F2 below).
 - R11: vlob at LO start and its mean over the window differ by 0.02 / 0.31 / 0.02 % (fn bench
@@ -202,10 +204,11 @@ took 0.4 dB of gain: 13.8 / 11.0 / 15.5 dB, compression -0.47 / -1.89 / +0.34 dB
   that a 2-core machine finishes in about 75 minutes. The model bench adds a mixer run, the
   stages' .ac, .noise and CW runs and two transients of the chain at each corner (about
   3.8 CPU-minutes a corner, the three corners run alone at once), and its fault a mixer run
-  and one chain transient a corner: the CI run of 5366dbb took 1394 s on 8 cores and 142.9
-  CPU-minutes; the run before it (6f93270, the same benches but for three bias hints) took
-  1392 s and 118.7 CPU-minutes while a record ran beside it, so the figure moves by a fifth
-  between runs on this machine and keeps about 7 minutes of the budget in hand.
+  and one chain transient a corner. Three CI runs of the landing's benches: 6f93270 (three
+  bias hints fewer) 1392 s on 8 cores and 118.7 CPU-minutes, with a record running beside it;
+  5366dbb 1394 s and 142.9 CPU-minutes; 06a26c5 (only the records' tooling and a test added)
+  1517 s and 133.4 CPU-minutes, with one simulation beside it. The figure moves by a fifth
+  between runs on this machine; the highest keeps 7 minutes of the budget in hand.
 - S1: the core configuration (signoff/core.toml): DRC and LVS of the five cells pass, and the
   function row on the extracted top reads 43.7 / 41.3 / 43.1 dB.
 
