@@ -116,8 +116,10 @@ XMA4 y a vdd vdd sg13_lv_pmos w=4u l=0.5u
 XMO xo y vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6
 * MSW: sg13_hv series device between MO and vlob, gate at vss, well on its source. In
 * operation it is a switch (25-40 mV at 31 uA over the corners; MO keeps 0.18 V of V_SD at
-* slow_cold). While MO is off and vlob is low, it stops conducting once xo falls to its
-* threshold, so MO's drain stays away from vss.
+* slow_cold). While MO is off and vlob is low, it stops conducting, but for its subthreshold
+* leakage, once xo falls near its threshold, which holds MO's drain away from vss through a
+* power-up; over tens of microseconds the leakage takes xo lower (0.16-0.19 V at 40 us with
+* vlob held at vss by a bleeder, schematic in a copy; no such state arises in this cell).
 XMSW vlob vss xo xo sg13_hv_pmos w=40u l=0.4u ng=4
 XMS vlob ng vss vss sg13_hv_nmos w=24u l=1u ng=6
 * Miller compensation: 1.35 pF (the weak-inversion pair has 1.8 times the gm of a narrow long

@@ -172,7 +172,9 @@ took 0.4 dB of gain: 13.8 / 11.0 / 15.5 dB, compression -0.47 / -1.89 / +0.34 dB
   -1.9 dB at slow_cold.
 - R8: greatest sg13_lv voltage 1.17 / 1.24 / 1.11 V, a mixer switch's gate to bulk (vlob plus
   the LO) (stress bench). With the start-up broken (the planted fault's state), 1.49 V at
-  fast_hot: signoff/pending (vlob_off_state).
+  fast_hot: signoff/pending (vlob_off_state), with three recorded attempts, the best 1.09 V on
+  the schematic (an off-state hold on the vlob buffer's output device with a bleeder), not
+  drawn yet.
 - R9: comp, cim3 and the model bench refuse a drive above 0.2 V a leg before simulating
   (tests). The model bench sets its large drive from the model's small-signal gain (80.7 /
   88.2 / 53.7 mV a leg for +2 / 0 / 0 dBm linear). On the clean design the model's compression

@@ -169,8 +169,15 @@ Failures met while drawing and extracting the core (2026-12-20):
        on, a mixer switch holds 1.49 V gate to bulk at fast_hot (1.27 V typical, 1.04 V
        slow_cold; stress bench on the schematic in a patched copy).
      - With the bias off, vlob floats and the LO through the gate feeds pumps it to 1.14 V.
-     - Not mended: a pull-down on vlob in the off state puts the buffer's MO at 1.0-1.1 V (see
-       the first table); listed in signoff/pending with its figure.
+     - Not mended. What pumps vlob: MO's gate y follows vlob through the Miller capacitor
+       while the buffer's tail is off, so MO stays partly on and sources into vlob, which
+       nothing sinks. Attempts on the schematic in a copy (2026-12-20): a 200 kohm rppd bleeder
+       from vlob to vss alone gives 1.38 V at fast_hot (MO feeds it); the bleeder with an
+       off-state hold on y (an sg13_hv inverter from the start-up node sn driving an sg13_hv
+       pull-up) gives 1.09 V, with every operating row held, but puts 1.16 V on MO gate to
+       drain once the off state has settled (MSW does not stop MO's drain at its threshold over
+       tens of microseconds, as the bias cell's note assumes); the hold without the bleeder
+       gave 1.12 V (partly checked). Listed in signoff/pending with the attempts.
 
    * - The model bench's noise run wrote no output: "no data saved for Noise analysis".
      - The deck's .save list named only node voltages, and ngspice keeps nothing of a noise
