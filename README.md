@@ -148,4 +148,5 @@ packages and runs `make test`.
 the cascode's headroom line at slow_cold (three attempts), the stretch row on the idle current
 at every corner (6.9 mA at fast_hot; two attempts met it on the schematic for 2.5 dB of gain
 and were not taken), and the stress on a mixer switch in the state where the bias has not
-started (one attempt). CI prints it on every run.
+started (three attempts; the best, 1.09 V against 1.32 V on the schematic, is not drawn yet).
+CI prints it on every run.
