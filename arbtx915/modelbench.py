@@ -420,14 +420,18 @@ def stage_model(folder, corner, mix, ss, k_w, a_large, full):
     return model.Chain(model.load_params(path))
 
 
-def model_bench():
-    folder = _env("SIGNOFF_DIR")
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    target = float(_env("SIGNOFF_POUT_LIN_DBM"))
+def _setup():
+    """What both benches take from the sign-off run and the bench files: the run's folder, the
+    corner, the linear output that sets the large drive (dBm), the small-signal and full-scale
+    drives (V a leg) and the wanted line's frequency."""
     d = benches.drive_params()
     f_lo, f_bb = benches.channel()
-    f_w = f_lo + f_bb
-    a_ss, full = d["a_ss"], d["a_full"]
+    return (_env("SIGNOFF_DIR"), os.environ.get("SIGNOFF_CORNER", ""),
+            float(_env("SIGNOFF_POUT_LIN_DBM")), d["a_ss"], d["a_full"], f_lo + f_bb)
+
+
+def model_bench():
+    folder, corner, target, a_ss, full, f_w = _setup()
 
     mix, ss, k_w, g_ss_model = small_signal_blocks(folder, a_ss)
 
@@ -481,14 +485,8 @@ def p1db_bench():
     supply current against available input power, the 1 dB point interpolated, the supply
     current and the efficiency at 0 dBm and at P1dB, and the model's curve beside it
     (p1db.csv in the run's folder)."""
-    folder = _env("SIGNOFF_DIR")
-    corner = os.environ.get("SIGNOFF_CORNER", "")
+    folder, corner, target, a_ss, full, f_w = _setup()
     vdd = float(_env("SIGNOFF_VDD"))
-    target = float(_env("SIGNOFF_POUT_LIN_DBM"))
-    d = benches.drive_params()
-    f_lo, f_bb = benches.channel()
-    f_w = f_lo + f_bb
-    a_ss, full = d["a_ss"], d["a_full"]
     mix, ss, k_w, g_ss_model = small_signal_blocks(folder, a_ss)
     chain = stage_model(folder, corner, mix, ss, k_w, large_drive(target, g_ss_model, full),
                         full)

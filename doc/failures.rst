@@ -204,3 +204,11 @@ Failures met while drawing and extracting the core (2026-12-20):
        its gate fingers (vb4) over 1200 um of device width.
      - The drain strips keep only their top 5 um of contacts and Metal1, the diffusion as
        drawn: 83.8 fF; deeper cuts (49-67 fF) cost S22 at fast_hot more for nothing gained.
+   * - With the board's harmonic traps the sp bench's operating point at slow_cold failed
+       Newton, gmin and source stepping and fell to the transient fallback (signoff's note in
+       the CI run of 6f93270); its figures were those of the running state.
+     - The self-biased loops' operating point at -40 C is marginal on the extracted cells; two
+       more linear branches at lout changed the matrix enough that the nine bias hints no longer
+       led Newton in (a larger ESR or the traps' elements in another order did the same).
+     - Hints on the replicas' outputs vb1, vb3 and vb4 as well (benches/lib/bias_hint.sp), in
+       every deck that carries the stages: the sp bench converges at once at every corner.
