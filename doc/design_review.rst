@@ -188,7 +188,11 @@ took 0.4 dB of gain: 13.8 / 11.0 / 15.5 dB, compression -0.47 / -1.89 / +0.34 dB
   offset (comp bench, row spur; F2 below).
 - R11: vlob at LO start and its mean over the window differ by 0.02 / 0.31 / 0.02 % (fn bench
   on the extracted core, core configuration); the vlob buffer's phase margin is 73 / 72 / 74
-  degrees (loop bench).
+  degrees (loop bench). The stages' gate feeds keep to the same rule. M1's gate sees 3 kohm
+  against 11 pF of MIM and M3's gate 8 kohm against 5 pF, so their time constants are at least
+  33 and 40 ns before the devices' own capacitance is added. With the replicas' own settling,
+  vb1, vb3 and vb4 settled within 80 ns at slow_cold on the schematic of 823f56f (exploration
+  decks, not committed, not run again since); no row covers them.
 - R12: the budget was cut before the core was drawn (runs on the first cut's schematic, at
   typical, 2026-12-20): trapezoidal integration instead of gear (at reltol 1e-4 gear's steps were
   set by its error control, 7-8 ps, not by the 10 ps ceiling, and a looser gear moved CIM3 by

@@ -40,7 +40,8 @@ block alone (not committed). The second table holds the failures met while drawi
      - Leakage of an sg13_lv MN2 (7 nA typical, 0.24 uA fast_hot) fed a loop whose gain is 4 at
        tiny currents.
      - The core NMOS and its copies are sg13_hv, which leak a thousand times less; the start-up
-       fault now fails at every corner.
+       fault now fails at every corner. The thick-oxide reference also holds the stages' gm
+       0.3-0.6 dB closer to constant over the corners than an sg13_lv one.
    * - The vlob buffer settled in 250-400 ns with a 5 mV error at slow_cold.
      - Its NMOS input pair ran in triode (0.06 V of V_DS): a gain of 5.
      - A narrow, long input pair with a wide, short PMOS mirror; output stage at 31 uA; Cc
@@ -53,7 +54,9 @@ block alone (not committed). The second table holds the failures met while drawi
    * - Fold-node collapse in the driver: ld2 dipped to 0.21 V at -2.6 dBm out, M3 in triode.
      - M4 at 300 um and 4 uA/um: gm4 7 mS, the fold node at 133 ohm.
      - M4 1200 um at the same current (replica x4): gm4 13 mS, fold node about 65 ohm;
-       compression at +2 dBm linear, typical, -0.4 dB (expansion).
+       compression at +2 dBm linear, typical, -0.4 dB (expansion). At 63 mV a leg ld2's low
+       point rose from 0.21 to 0.53 V. At the +2 dBm-linear drive it still touches 0.2 V for a
+       moment, and the class-AB expansion more than covers M3's brief triode.
    * - ld1 detuned to 943 MHz by the wider M4.
      - The lower fold impedance cut M3's Miller capacitance.
      - Cex2 from 0.29 to 0.43 pF puts ld1 back near 923 MHz.
@@ -65,7 +68,8 @@ block alone (not committed). The second table holds the failures met while drawi
      - The beta multiplier's current falls faster with temperature than the stages' gm/Id holds;
        rppd +10 % at the wcs corner.
      - M1 and M3 raised to 1.6 and 1.55 mA (quiescent 4.5 mA of 5), M2 widened to 500 um with
-       L1 = 14 nH: gain 10.2 dB at slow_cold (comp bench, small-signal run).
+       L1 = 14 nH: gain 10.2 dB at slow_cold (comp bench, small-signal run). M1's extra 0.4 mA
+       gave about 1 dB at slow_cold and M3's extra 0.25 mA about 0.6 dB at every corner.
    * - stress_lv 1.42-1.57 V (switch gate to bulk) in the first whole run.
      - The bench's LO sources were sines that held their phase value before t_on (-0.35 V on
        loin) and started at their crest: through the 4 pF coupling caps the gates rose 0.35 V past
@@ -83,11 +87,18 @@ block alone (not committed). The second table holds the failures met while drawi
        near vss spans the rails.
      - The PMOS mirror and the buffer's input pair are sg13_hv, and an sg13_hv series device
        (gate at vss) keeps MO's drain off vss; stress_lv 1.11 V at fast_hot, and the worst sg13_lv
-       device is a mixer switch (gate to bulk, operating swing).
+       device is a mixer switch (gate to bulk, operating swing). The bias cell's own sg13_lv
+       devices (MR1, MRL, MA3, MA4, MO) hold at most 0.48-0.70 V over the corners with the
+       start-up open after a 200 ns ramp, and 0.89 V in operation (MRL drain to bulk,
+       slow_cold). The series device drops 25-40 mV in operation. RB went to 7.2 kohm for MP1's
+       lower V_SD in the sg13_hv mirror (0.44 V against MP2's 0.65 V at typical), which keeps
+       vb1, vb3 and vb4 within 0.5 mV of their values with the sg13_lv mirror.
    * - With the sg13_hv pair the vlob buffer's loop became too fast at fast_hot (tau 21 ns, at
        the 20 ns edge of the feed rule).
-     - A weak-inversion pair has more gm for the same current.
-     - Miller capacitor 0.73 to 1.35 pF: phase margin 72-74 degrees.
+     - A weak-inversion pair has more gm for the same current (1.8 times that of the narrow,
+       long pair).
+     - Miller capacitor 0.73 to 1.35 pF: unity gain at 2.8-4.8 MHz, phase margin 72-74
+       degrees. After a step of bbcm, vlob reaches 63 % in 33-58 ns with 6 % overshoot.
    * - The startup bench's operating point failed at slow_cold after the sg13_hv mirror, and
        fell back to the zero state.
      - Two powered copies of the self-biased loop at -40 C defeat gmin and source stepping;
@@ -113,8 +124,9 @@ Failures met while drawing and extracting the core (2026-12-20):
        "5 ohm") could not be drawn: the kit's rppd takes l >= 0.5 um.
      - The schematic used an l under the PCell's minimum; with the kit's contact ends that
        resistor simulated as 12.2 ohm, not 5 ohm.
-     - w 16.4 um at l 0.5 um: 12.2 ohm at typical (the value simulated before), 5.2 ohm body and
-       7 ohm ends; the comments say so.
+     - w 16.4 um at l 0.5 um: 12.2 ohm at typical (the value simulated before), 7.9 ohm body and
+       4.3 ohm ends by the kit's rppd parameters (the old device had 5.2 and 7 ohm); the
+       comments give the 12.2 ohm.
    * - DRC MIM.g on the 82 x 82 um and 116 x 116 um MIMs.
      - One MIM may cover at most 75 x 75 um.
      - Equal units with m = N in the schematics (2 x 58 x 58 um, 4 x 58 x 58 um), the same area
@@ -175,8 +187,8 @@ Failures met while drawing and extracting the core (2026-12-20):
        from vlob to vss alone gives 1.38 V at fast_hot (MO feeds it); the bleeder with an
        off-state hold on y (an sg13_hv inverter from the start-up node sn driving an sg13_hv
        pull-up) gives 1.09 V, with every operating row held, but puts 1.16 V on MO gate to
-       drain once the off state has settled (MSW does not stop MO's drain at its threshold over
-       tens of microseconds, as the bias cell's note assumes); the hold without the bleeder
+       drain once the off state has settled (MSW holds MO's drain off vss only through a
+       power-up, and its leakage takes xo to 0.16-0.19 V by 40 us); the hold without the bleeder
        gave 1.12 V (partly checked). Listed in signoff/pending with the attempts.
 
    * - The model bench's noise run wrote no output: "no data saved for Noise analysis".
