@@ -42,8 +42,10 @@ layout:
 
 # Each configuration names build/merged/CELL.spice as its extracted netlist through the
 # variable xnet; `-D xnet=` takes that away for the extraction itself, which is the kit's
-# (Magic's, one device a finger). layout/merge_fingers.py then joins each device's fingers
-# into one instance and keeps every extracted capacitor (doc/layout.rst says why).
+# (Magic's, one device a finger, capacitance only). layout/merge_fingers.py then joins each
+# device's fingers into one instance, keeps every extracted capacitor, and puts each RF
+# device's drawn gate network (build/layout/CELL.gates.json, from the layout script) in series
+# with its gate (doc/layout.rst says why).
 LEAVES := mixer_iq cascode driver bias
 TOPS := arbtx915
 extracted: layout
@@ -51,10 +53,12 @@ extracted: layout
 	@mkdir -p build/merged
 	@set -e; for c in $(LEAVES); do echo "   $$c"; \
 	  signoff extract signoff/$$c.toml $$c -D xnet= --out build/extract/$$c --to build/extracted; \
-	  $(PYTHON) layout/merge_fingers.py build/extracted/$$c.spice build/merged/$$c.spice; done
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$c.spice build/merged/$$c.spice \
+	    build/layout/$$c.gates.json; done
 	@set -e; for c in $(TOPS); do echo "   $$c (the core)"; \
 	  signoff extract signoff/core.toml $$c -D xnet= --out build/extract/core --to build/extracted; \
-	  $(PYTHON) layout/merge_fingers.py build/extracted/$$c.spice build/merged/$$c.spice; done
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$c.spice build/merged/$$c.spice \
+	    $(patsubst %,build/layout/%.gates.json,$(LEAVES)) --top cells/$$c.sp; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests

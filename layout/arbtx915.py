@@ -13,6 +13,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import gatenet  # noqa: E402
 import lyt  # noqa: E402
 
 CELLS = ("mixer_iq", "cascode", "driver", "bias", "top")
@@ -29,11 +30,20 @@ def main(argv):
         if mod not in CELLS:
             raise SystemExit("layout: no cell %r (cells: %s)" % (name, ", ".join(CELLS)))
         ly = lyt.new_layout()
+        gatenet.RECORDS.clear()
         cell = importlib.import_module(mod).draw(ly)
         path = os.path.join(out, NAMES.get(mod, mod) + ".gds")
         lyt.write(ly, cell, path)
         x1, y1, x2, y2 = lyt.bbox(cell)
         print("layout: %s %.1f x %.1f um -> %s" % (cell.name, x2 - x1, y2 - y1, path))
+        # The leaves' RF gate networks, for the merge (the top's come from its leaves).
+        if mod != "top":
+            gates = os.path.join(out, mod + ".gates.json")
+            gatenet.write(mod, gates)
+            for rec in gatenet.RECORDS.get(mod, []):
+                print("layout: %s %s gate network %.2f ohm drawn, %.2f ohm in series, %.2f ohm "
+                      "in all" % (mod, rec["device"], rec["drawn_ohm"], rec["series_ohm"],
+                                  rec["total_ohm"]))
 
 
 if __name__ == "__main__":

@@ -15,15 +15,19 @@ source/drain buses; Metal4 the vss rail that joins the ties; Metal5 MIM bottom p
 tabs; TopMetal1 MIM top plates and the rf, g1, vdd and ld1 runs.
 """
 
+import gatenet
 import lyt
 
 # Finger pitch of the kit's MOS PCells is fixed by l; every device is one PCell instance with
 # 10 um fingers (the schematic's w / ng), gate fingers strapped in GatPoly + Metal1 on one side.
 FINGER = 10.0
+# Each finger cell's gate fingers (x centres, local um) and its strap's contact count, for
+# the gate networks (layout/gatenet.py).
+ROWS = {}
 
 
 def finger_cell(ly, name, pcell, w, l, ng, top_bus, bot_bus, m2w, bot_upper=True, stub=False,
-                top_gap=0.9):
+                top_gap=0.9, strap_w=0.3):
     """One fingered MOS with its own wiring, in local um with Activ at (0..W, 0..FINGER):
     even source/drain strips (0, 2, ...) run down on Metal1 into a bus under the device
     (y -0.4 - bot_bus .. -0.4; Metal2 and Metal3 stacked on it when bot_upper), odd strips get a
@@ -31,7 +35,7 @@ def finger_cell(ly, name, pcell, w, l, ng, top_bus, bot_bus, m2w, bot_upper=True
     device (y 10 + top_gap .. 10 + top_gap + top_bus); with stub, only the strip's top 1.3 um
     is contacted and the Metal2 runs from there (less Metal2 over the device, for a node that
     must stay light); the gate fingers are joined by a GatPoly bar at y 10.10-10.55 contacted
-    all along to a Metal1 strap (10.25-10.55). Returns (cell, W)."""
+    all along to a Metal1 strap strap_w wide from y 10.25. Returns (cell, W)."""
     c = ly.create_cell(name)
     dev = lyt.device(ly, pcell, w=w, l=l, ng=ng)
     lyt.place(c, dev, 0, 0)
@@ -45,7 +49,9 @@ def finger_cell(ly, name, pcell, w, l, ng, top_bus, bot_bus, m2w, bot_upper=True
     lyt.box(c, "GatPoly", gx1, H + 0.10, gx2, H + 0.55)
     ncol = int((gx2 - gx1 - 0.30) / 0.34) + 1
     lyt.place(c, lyt.via(ly, "GatPoly", "Metal1", columns=ncol), (gx1 + gx2) / 2, H + 0.33)
-    lyt.box(c, "Metal1", gx1, H + 0.25, gx2, H + 0.55)
+    lyt.box(c, "Metal1", gx1, H + 0.25, gx2, H + 0.25 + strap_w)
+    ROWS[name] = {"xs": [(g[0] + g[2]) / 2 for g in gates], "contacts": ncol, "w": W,
+                  "strap_w": strap_w}
     # Odd strips: a via column the strip's length (0.41 um pitch) and a Metal2 strip to the bus.
     nrow = 3 if stub else int((H - 0.3 + 0.12) / 0.41)
     yv = H - 0.75 if stub else H / 2
@@ -91,6 +97,24 @@ def fit_via(ly, bottom, top, w, h):
             ncol -= 1
         if y2 - y1 > h + 1e-6:
             nrow -= 1
+
+
+def gate_stack(ly, c, x, y, w, h):
+    """A Metal1-to-TopMetal1 stack for a gate feed, centred at (x, y) in a w x h um box: a
+    Metal1-Metal5 via array and as many Metal5-TopMetal1 vias as fit at 1.7 um pitch (the
+    kit's stack PCell draws one TopVia1 whatever its size). Returns its cut counts."""
+    arr = fit_via(ly, "Metal1", "Metal5", w, h)
+    lyt.place(c, arr, x, y)
+    counts = lyt.cuts(arr)
+    nx, ny = max(1, int((w - 1.64) / 1.7) + 1), max(1, int((h - 1.64) / 1.7) + 1)
+    top = lyt.via(ly, "Metal5", "TopMetal1")
+    for i in range(nx):
+        for j in range(ny):
+            lyt.place(c, top, x + (i - (nx - 1) / 2) * 1.7, y + (j - (ny - 1) / 2) * 1.7)
+    lyt.box(c, "TopMetal1", x - (nx - 1) * 0.85 - 0.82, y - (ny - 1) * 0.85 - 0.82,
+            x + (nx - 1) * 0.85 + 0.82, y + (ny - 1) * 0.85 + 0.82)
+    counts["TopVia1"] = nx * ny
+    return counts
 
 
 def ptap(ly, c, x, y, w, h):
@@ -174,12 +198,13 @@ def draw(ly):
 
     # ---- g1: M1's gate strap (Metal1, y 4.45-4.75) runs left to a Metal1-TopMetal1 stack at
     # (95, 2.5); TopMetal1 joins it to XCEX1's top plate; XRB1 feeds it on Metal1 from the left.
+    # The strap widens into a Metal1 plate under the ls1 bus (g1 to ls1 is Cex1's own pair, so
+    # the plate's few fF there cost nothing), fed by a stack with four TopVia1.
     gy1, gy2 = y1 - 10.55, y1 - 10.25
     gxs = 95.0
-    lyt.box(top, "Metal1", gxs - 0.3, gy1, x1 + 0.5, gy2)
-    lyt.box(top, "Metal1", gxs - 0.35, 1.0, gxs + 0.35, gy2)
-    lyt.place(top, via("Metal1", "TopMetal1", 2, 2), gxs, 2.5)
-    lyt.box(top, "TopMetal1", cx + 24, 1.68, gxs + 0.82, cy + 2.0)
+    lyt.box(top, "Metal1", gxs - 1.7, 1.0, x1 + w1, gy2)
+    g1_cuts = gate_stack(ly, top, gxs, 2.9, 3.4, 3.4)
+    lyt.box(top, "TopMetal1", cx + 24, 1.0, gxs + 1.7, cy + 2.0)
     # XRB1: rppd w 1 um, l 11.2 um, turned to run along x under XCEX1: vb1 at its left end
     # (port on Metal1 at the bottom edge), g1 at its right end.
     gate_feed(ly, top, 11.2, 80.0, 1.0, gxs, "vb1")  # body x 68.8..80, y 1..2
@@ -201,10 +226,12 @@ def draw(ly):
 
     # ---- M2's gate (vdd): its strap runs right past the right tie strip to a Metal1-TopMetal1
     # stack, TopMetal1 onto XCD's top plate.
-    sy1, sy2 = y2 + 10.25, y2 + 10.55
+    # The strap is 2 um wide (under the ld1 bus, about 3 fF on ld1), fed by a stack with
+    # four TopVia1.
+    sy1, sy2 = y2 + 10.25, y2 + 12.25
     vsx = xr + 3.2
-    lyt.box(top, "Metal1", x2 + w2 - 0.5, sy1, vsx + 0.35, sy2)
-    lyt.place(top, via("Metal1", "TopMetal1", 2, 2), vsx, (sy1 + sy2) / 2)
+    lyt.box(top, "Metal1", x2, sy1, vsx + 1.7, sy2)
+    m2_cuts = gate_stack(ly, top, vsx, (sy1 + sy2) / 2, 3.4, 3.4)
 
     # ---- XCD: two 58 x 58 um units (top plates vdd, bottom plates dd), right column.
     dx = vsx + 4.0
@@ -212,8 +239,8 @@ def draw(ly):
     d = mim(ly, top, dx, 66.0, 58)
     lyt.box(top, "TopMetal1", dx + 10.0, c[3] - 1.0, dx + 50.0, d[1] + 1.0)  # vdd bridge
     lyt.box(top, "Metal5", dx + 10.0, c[3], dx + 50.0, d[1])                # dd bridge
-    lyt.box(top, "TopMetal1", vsx - 0.82, (sy1 + sy2) / 2 - 1.0, dx + 1.0,
-            (sy1 + sy2) / 2 + 1.0)
+    lyt.box(top, "TopMetal1", vsx - 1.7, (sy1 + sy2) / 2 - 1.7, dx + 1.0,
+            (sy1 + sy2) / 2 + 1.7)
     # vdd port: a TopMetal1 tab at the right edge (8 um wide: the stage's supply).
     lyt.box(top, "TopMetal1", c[2] - 1.0, 30.0, c[2] + 2.0, 38.0)
     lyt.label(top, "TopMetal1", c[2] + 1.8, 34.0, "vdd")
@@ -240,4 +267,30 @@ def draw(ly):
     # C1's bottom plate to the vss rail: a Metal5 tab down onto the Metal4 rail.
     lyt.box(top, "Metal5", ex - 0.6, yt1, ex + 4.0, ey)
     lyt.place(top, via("Metal4", "Metal5", 6, 4), ex + 1.7, (yt1 + yt2) / 2)
+
+    # ---- Gate networks as drawn (layout/gatenet.py)
+    row = ROWS["cascode_m1"]
+    xs = [x1 + x for x in row["xs"]]
+    net = gatenet.Network()
+    net.resistor("g1", "plate", gatenet.cuts_ohm(g1_cuts))
+    plate_w = gy2 - 1.0
+    net.metal("plate", "s:0", "Metal1", xs[0] - gxs, plate_w)
+    gatenet.strap_row(net, "s", xs, "Metal1", plate_w, row["contacts"] / len(xs))
+    r_f = gatenet.poly_ohm("sg13_lv_nmos", FINGER, 0.13)
+    gatenet.fingers(net, ["s"], len(xs), r_f)
+    gatenet.record("cascode", "M1", "sg13_lv_nmos", "g1", ("d1", "ls1"), len(xs), FINGER, 0.13,
+                   net, "g1", {"via stack": gatenet.cuts_ohm(g1_cuts),
+                               "poly fingers": r_f / 3 / len(xs)})
+    row = ROWS["cascode_m2"]
+    xs = [x2 + x for x in row["xs"]][::-1]
+    net = gatenet.Network()
+    net.resistor("vdd", "run", gatenet.cuts_ohm(m2_cuts))
+    net.metal("run", "s:0", "Metal1", vsx - xs[0], sy2 - sy1)
+    gatenet.strap_row(net, "s", [-x for x in xs], "Metal1", sy2 - sy1,
+                      row["contacts"] / len(xs))
+    r_f = gatenet.poly_ohm("sg13_hv_nmos", FINGER, 0.45)
+    gatenet.fingers(net, ["s"], len(xs), r_f)
+    gatenet.record("cascode", "M2", "sg13_hv_nmos", "vdd", ("d1", "ld1"), len(xs), FINGER, 0.45,
+                   net, "vdd", {"via stack": gatenet.cuts_ohm(m2_cuts),
+                                "poly fingers": r_f / 3 / len(xs)})
     return top

@@ -18,7 +18,8 @@ and vdd runs.
 import klayout.db as db
 
 import lyt
-from cascode import FINGER, finger_cell, fit_via, gate_feed, mim, ptap
+import gatenet
+from cascode import FINGER, ROWS, finger_cell, fit_via, gate_feed, gate_stack, mim, ptap
 
 
 def trim_strips(ly, cell, keep_drain=None, keep_source=None):
@@ -79,7 +80,7 @@ def draw(ly):
     # and the bus sits 1.5 um off the vb4 straps.
     g4 = 1.5
     m4, w4 = finger_cell(ly, "driver_m4", "pmosHV", "600u", "0.4u", 60, top_bus=3.0,
-                         bot_bus=4.0, m2w=0.3, stub=True, top_gap=g4)
+                         bot_bus=4.0, m2w=0.3, stub=True, top_gap=g4, strap_w=0.9)
     # lout's drawn capacitance (under 100 fF with the top's wiring, first-cut review F7) is
     # mostly M4's drain strips beside its source strips (ld2) and gate fingers (vb4) along the
     # 10 um fingers: each drain strip keeps only its top 5 um of contacts (14 of 29), where its
@@ -134,24 +135,27 @@ def draw(ly):
 
     # ---- vb4: both M4 gate straps run left under the ld2 join to a Metal1 riser and a
     # Metal1-TopMetal1 stack, then TopMetal1 up onto XCB4's top plate.
-    sa1, sa2 = ya + 10.25, ya + 10.55               # M4A strap (Metal1)
-    sb1, sb2 = yb - 10.55, yb - 10.25               # M4B strap
+    # The straps (0.9 um, kept 0.35 um off the lout bus) meet in a Metal1 plate left of M4,
+    # fed by a stack with four TopVia1.
+    sa1, sa2 = ya + 10.25, ya + 11.15               # M4A strap (Metal1)
+    sb1, sb2 = yb - 11.15, yb - 10.25               # M4B strap
     vx = x3 - 10.5
-    lyt.box(top, "Metal1", vx - 0.35, sa1, x4 + 0.5, sa2)
-    lyt.box(top, "Metal1", vx - 0.35, sb1, x4 + 0.5, sb2)
-    lyt.box(top, "Metal1", vx - 0.35, sa1, vx + 0.35, sb2)
-    lyt.place(top, via("Metal1", "TopMetal1", 2, 2), vx, (sa1 + sb2) / 2)
+    lyt.box(top, "Metal1", vx - 1.7, sa1, x4 - 0.3, sb2)
+    lyt.box(top, "Metal1", vx, sa1, x4 + 0.5, sa2)
+    lyt.box(top, "Metal1", vx, sb1, x4 + 0.5, sb2)
+    vb4_cuts = gate_stack(ly, top, vx, (sa1 + sb2) / 2, 3.4, 3.4)
 
     # ---- g3: M3's gate strap runs left to a Metal1-TopMetal1 stack; TopMetal1 onto XCEX2's top
     # plate; XCC's bottom plate joins it through a Metal5-TopMetal1 stack; XRB3 feeds it.
+    # The strap widens into a Metal1 plate under the ls2 bus (g3 to ls2 is Cex2's own pair),
+    # fed by a stack with four TopVia1.
     g1y, g2y = y3 - 10.55, y3 - 10.25
-    gx = x3 - 12.5
-    lyt.box(top, "Metal1", gx - 0.35, g1y, x3 + 0.5, g2y)
-    lyt.box(top, "Metal1", gx - 0.35, 1.0, gx + 0.35, g2y)
-    lyt.place(top, via("Metal1", "TopMetal1", 2, 2), gx, 2.5)
+    gx = x3 - 12.0
+    lyt.box(top, "Metal1", gx - 1.7, 1.0, x3 + w3, g2y)
+    g3_cuts = gate_stack(ly, top, gx, 2.9, 3.4, 3.4)
     ex, ey = 60.0, 4.0
     mim(ly, top, ex, ey, 17)                        # XCEX2: top plate g3, bottom plate ls2
-    lyt.box(top, "TopMetal1", ex + 15.0, 1.68, gx + 0.82, ey + 3.0)
+    lyt.box(top, "TopMetal1", ex + 15.0, 1.0, gx + 1.7, ey + 3.0)
     # XCEX2's bottom plate to the ls2 bus: a Metal5 tab under the g3 stack's level and over
     # the ld2 join, down onto the bus through a Metal3-Metal5 stack.
     lyt.box(top, "Metal5", ex + 17.0, 5.5, mc + 1.5, 8.0)
@@ -247,4 +251,31 @@ def draw(ly):
     for yy in range(3, int(rdy) - 2, 6):
         lyt.place(top, via("Metal1", "Metal4", 2, 2), rdx + 17.89, yy)
     lyt.box(top, "Metal4", rdx + 16.0, 0.0, rdx + 18.9, rdy - 1.0)
+
+    # ---- Gate networks as drawn (layout/gatenet.py)
+    row = ROWS["driver_m3"]
+    xs = [x3 + x for x in row["xs"]]
+    net = gatenet.Network()
+    net.resistor("g3", "plate", gatenet.cuts_ohm(g3_cuts))
+    plate_w = g2y - 1.0
+    net.metal("plate", "s:0", "Metal1", xs[0] - gx, plate_w)
+    gatenet.strap_row(net, "s", xs, "Metal1", plate_w, row["contacts"] / len(xs))
+    r_f = gatenet.poly_ohm("sg13_hv_nmos", FINGER, 0.45)
+    gatenet.fingers(net, ["s"], len(xs), r_f)
+    gatenet.record("driver", "M3", "sg13_hv_nmos", "g3", ("ld2", "ls2"), len(xs), FINGER, 0.45,
+                   net, "g3", {"via stack": gatenet.cuts_ohm(g3_cuts),
+                               "poly fingers": r_f / 3 / len(xs)})
+    row = ROWS["driver_m4"]
+    xs = [x4 + x for x in row["xs"]]
+    net = gatenet.Network()
+    net.resistor("vb4", "plate", gatenet.cuts_ohm(vb4_cuts))
+    net.metal("plate", "edge", "Metal1", x4 - 0.3 - vx, sb2 - sa1)
+    r_f = gatenet.poly_ohm("sg13_hv_pmos", FINGER, 0.4)
+    for tag in ("a", "b"):
+        net.metal("edge", "%s:0" % tag, "Metal1", xs[0] - x4 + 0.3, row["strap_w"])
+        gatenet.strap_row(net, tag, xs, "Metal1", row["strap_w"], row["contacts"] / len(xs))
+        gatenet.fingers(net, [tag], len(xs), r_f)
+    gatenet.record("driver", "M4", "sg13_hv_pmos", "vb4", ("ld2", "lout"), 2 * len(xs), FINGER,
+                   0.4, net, "vb4", {"via stack": gatenet.cuts_ohm(vb4_cuts),
+                                     "poly fingers": r_f / 3 / (2 * len(xs))})
     return top

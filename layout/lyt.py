@@ -120,6 +120,17 @@ def shapes_of(cell, name, datatype=0):
     return sorted(out)
 
 
+def cuts(cell):
+    """Cut count on each contact and via layer of a cell and its children ({'Via1': 16, ...}),
+    for a via stack's resistance."""
+    out = {}
+    for name in ("Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"):
+        n = len(shapes_of(cell, name))
+        if n:
+            out[name] = n
+    return out
+
+
 def write(ly, cell, path):
     """Writes cell and everything under it to path (GDS), keeping only that tree."""
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)

@@ -18,6 +18,7 @@ Floor plan (x to the right, y up, um; the switch row's centre is the cell's x = 
   - vlob runs along the top edge and down both outer edges to the four gate-feed rppds.
 """
 
+import gatenet
 import lyt
 
 # ---- the switch row ---------------------------------------------------------------------
@@ -116,6 +117,7 @@ def draw(ly):
     poly_x = (0.34, 1.49)
 
     # ---- the row of units -----------------------------------------------------------------
+    halves = {}                         # switch -> stub length of each half unit
     for i, name in enumerate(ORDER):
         cx = (i - (len(ORDER) - 1) / 2) * PITCH        # unit centre
         x0 = cx - UNIT_W / 2
@@ -147,6 +149,7 @@ def draw(ly):
         yt = trk_y(gate, "top" if up else "bot")
         B("Metal2", cx - 0.2, min(yg, yt), cx + 0.2, max(yg, yt))
         via("Metal2", "Metal3", 1, 2, cx, yt)
+        halves.setdefault(name, []).append(abs(yt - yg))
 
     # Drain/source tracks over the whole row; the baseband tracks run on to their side's exit.
     for net, k in SD_TRACK.items():
@@ -315,4 +318,29 @@ def draw(ly):
     via("Metal1", "Metal3", 3, 1, xb + 1.0, yat)
     B("Metal3", xb + 0.5, yat, xb + 1.5, Y_TOP)
     lyt.label(top, "Metal3", xb + 1.0, Y_TOP - 0.5, "bbcm")
+
+    # ---- gate networks as drawn (layout/gatenet.py): from the unit's LO track down its stub
+    # and contact to the middle finger, along the GatPoly bar to the outer ones. The tracks,
+    # links and feeds are the LO net itself and are not counted.
+    r_f = gatenet.poly_ohm("sg13_lv_nmos", ACT_H, 0.13)
+    contact = gatenet.cuts_ohm(lyt.cuts(V[("GatPoly", "Metal2", 1, 1)]))
+    landing = gatenet.cuts_ohm(lyt.cuts(V[("Metal2", "Metal3", 1, 2)]))
+    bar = gatenet.metal_ohm("GatPoly", strips[1] - strips[0], 0.42)
+    for name in sorted(halves):
+        drain, gate, source = SWITCH[name]
+        net = gatenet.Network()
+        for k, stub in enumerate(halves[name]):
+            h = "h%d" % k
+            net.resistor(gate, h + ":v", landing)
+            net.metal(h + ":v", h + ":s", "Metal2", stub, 0.4)
+            net.resistor(h + ":s", h + ":b", contact)
+            net.line(h + ":b", None, r_f)
+            for side in ("l", "r"):
+                net.resistor(h + ":b", h + side, bar)
+                net.line(h + side, None, r_f)
+        gatenet.record("mixer_iq", name, "sg13_lv_nmos", gate, (drain, source),
+                       NG_UNIT * len(halves[name]), ACT_H, 0.13, net, gate,
+                       {"contacts and stubs": (landing + contact) / len(halves[name]),
+                        "poly fingers": r_f / 3 / (NG_UNIT * len(halves[name]))})
     return top
+
