@@ -257,15 +257,15 @@ def cim3():
 
     def pout(a):
         k = len(runs)
-        spec, _ = transient("cim3_%d" % k, a, nodes)
-        runs[a] = spec
+        spec, vec = transient("cim3_%d" % k, a, nodes, keep=("v(vsup)", "i(vsup)"))
+        runs[a] = spec, vec
         p = spectrum.dbm(_line(spec, "v(ant)", f_w))
         _note("cim3: a = %.5g V a leg gives %.3f dBm" % (a, p))
         return p
 
     a, p = measure.find_drive(pout, 0.0, d["a_0dbm"], tol_db=0.1, full_scale=FULL_SCALE,
                               max_iter=4)
-    spec = runs[a]
+    spec, vec = runs[a]
     fr, X = spec["v(ant)"]
     c = measure.cim3_dbc(fr, X, f_lo, f_bb)
     _note("cim3: wanted line at %.0f MHz, CIM3 at %.0f MHz"
@@ -274,6 +274,11 @@ def cim3():
     _say("cim3_hz", c["cim3_hz"])
     _say("pout_dbm", p)
     _say("drive_a_v", a)
+    # Supply at this drive: the whole chip from the board supply, over the window.
+    p_dc = measure.supply_power_w(vec["time"], vec["v(vsup)"], vec["i(vsup)"], T_WINDOW)
+    v_dd = float(np.mean(vec["v(vsup)"][vec["time"] >= vec["time"][-1] - T_WINDOW]))
+    _say("idd_drive_ma", 1e3 * p_dc / v_dd)
+    _say("efficiency_pct", 100 * 1e-3 * 10 ** (p / 10) / p_dc)
     for node, name in (("v(xdut.rf)", "rf"), ("v(xdut.xcas.g1)", "g1"),
                        ("v(xdut.xdrv.g3)", "g3")):
         w = _line(spec, node, f_w)

@@ -140,6 +140,22 @@ def harmonic_dbc(freqs, X, f_wanted, order):
                  "harmonic %d" % order)
 
 
+def supply_power_w(t, v, i, t_len):
+    """Mean power a supply delivers over the last t_len of a record, from its voltage v and its
+    source's branch current i (negative while it delivers), on the record's own time steps."""
+    t, v, i = (np.asarray(x, dtype=float) for x in (t, v, i))
+    if not (t.shape == v.shape == i.shape) or t.size < 2:
+        raise MeasureError("supply power: time, voltage and current differ in length")
+    if not np.all(np.isfinite(v)) or not np.all(np.isfinite(i)):
+        raise MeasureError("supply power: the record is not finite")
+    if not t_len > 0 or t[-1] - t[0] < t_len * (1 - 1e-9):
+        raise MeasureError("supply power: the record is shorter than the %.3g s window" % t_len)
+    t0 = t[-1] - t_len
+    grid = np.concatenate(([t0], t[t > t0]))
+    p = -np.interp(grid, t, v) * np.interp(grid, t, i)
+    return float(np.sum((p[1:] + p[:-1]) / 2 * np.diff(grid)) / t_len)
+
+
 def worst(values, kind):
     """(key, value) of the largest ('max') or smallest ('min') value of a
     mapping name -> value or of a sequence (key = index). The first one

@@ -29,7 +29,7 @@ XMNS pg sn vss vss sg13_hv_nmos w=1u l=0.45u
 * 18 x 8 um, three times MP2
 XMPB1 vb1 pg vdd vdd sg13_hv_pmos w=144u l=0.5u ng=18
 * One 5.9 um finger at l 0.13 um, 1:41 of M1 by width
-XMR1 xr1 vb1 vss vss sg13_lv_nmos w=5.9u l=0.13u
+XMR1 xr1 vb1 vss vss sg13_lv_nmos w=7.3u l=0.13u
 * 10 um copy of the cascode M2, gate at vdd, holds MR1's drain at M1's drain voltage
 * Keep it at M2's current density, because at l 0.13 um DIBL makes the M1 to MR1 ratio
 * follow V_DS.
@@ -41,7 +41,7 @@ XCB1 vb1 vss cap_cmim w=36u l=36u
 * 12 x 8 um, twice MP2
 XMPB3 vb3 pg vdd vdd sg13_hv_pmos w=96u l=0.5u ng=12
 * One 9.1 um finger at l 0.45 um, 1:66 of M3 by width
-XMR3 vb3 vb3 vss vss sg13_hv_nmos w=9.1u l=0.45u
+XMR3 vb3 vb3 vss vss sg13_hv_nmos w=10.9u l=0.45u
 * 2 pF (36 x 36 um), 87 ohm at 916 MHz against the driver's 8 kohm gate feed
 XCB3 vb3 vss cap_cmim w=36u l=36u
 
@@ -51,7 +51,7 @@ XCB3 vb3 vss cap_cmim w=36u l=36u
 * 4 x 5 um at l 1 um, 2.5 times MN1
 XMNB4 vb4 ng vss vss sg13_hv_nmos w=20u l=1u ng=4
 * 4 x 5.5 um at l 0.4 um, 1:55 of M4 by width
-XMR4 vb4 vb4 vdd vdd sg13_hv_pmos w=22u l=0.4u ng=4
+XMR4 vb4 vb4 vdd vdd sg13_hv_pmos w=25u l=0.4u ng=4
 
 * vlob reference
 * Half of MP2, 5 % wider for its lower V_SD

@@ -12,9 +12,11 @@ XRB1 g1 vb1 vss rppd w=1u l=11.2u
 XCEX1 g1 ls1 cap_cmim w=26u l=26u
 *
 * Cascode pair
-* 240 um (24 x 10 um) at l 0.13 um, near weak inversion for the least saturation voltage at the
+* 240 um (48 x 5 um) at l 0.13 um, near weak inversion for the least saturation voltage at the
 * class-AB peaks, source to the ls1 pad (bond-wire degeneration)
-XM1 d1 g1 ls1 vss sg13_lv_nmos w=240u l=0.13u ng=24
+* Short fingers because the sg13_lv card has no gate resistance of its own: the poly is drawn
+* and counted in the gate network.
+XM1 d1 g1 ls1 vss sg13_lv_nmos w=240u l=0.13u ng=48
 * sg13_hv, 500 um (50 x 10 um) at l 0.45 um, gate at vdd, wide for a low V_GS
 * M1's headroom at slow_cold rests on M2's V_GS. Its drain capacitance is part of ld1's tank.
 XM2 ld1 vdd d1 vss sg13_hv_nmos w=500u l=0.45u ng=50

@@ -182,7 +182,7 @@ def _draw(ly, top, dx):
     # MPRL: three 8.4 um fingers (half of MP2, widened 5 %), beside the mirror on the same gate
     mprl = P.mos("pmosHV", 41.1, ["vdd", "vrep", "vdd", "vrep"], w="25.2u", l="0.5u", ng=3)
     P.strap([mir, mprl], "pg")
-    mr4 = P.mos("pmosHV", 46.2, ["vdd", "vb4", "vdd", "vb4", "vdd"], w="22u", l="0.4u", ng=4)
+    mr4 = P.mos("pmosHV", 46.2, ["vdd", "vb4", "vdd", "vb4", "vdd"], w="25u", l="0.4u", ng=4)
     P.strap([mr4], "vb4")
     # MPU: the 20 um long, 0.3 um wide pull-up lies along the row
     mpu = P.mos("pmosHV", 51.8, ["vdd", "sn"], w="0.3u", l="20u")
@@ -232,7 +232,7 @@ def _draw(ly, top, dx):
     N.strap(units + [mnb4, ms, mncm, mat, mpd], "ng")
     mns = N.mos("nmosHV", 46.0, ["vss", "pg"], w="1u", l="0.45u")
     N.strap([mns], "sn")
-    mr3 = N.mos("nmosHV", 48.8, ["vss", "vb3"], w="9.1u", l="0.45u")
+    mr3 = N.mos("nmosHV", 48.8, ["vss", "vb3"], w="10.9u", l="0.45u")
     N.strap([mr3], "vb3")
     mr2 = N.mos("nmosHV", 51.6, ["xr1", "vb1"], w="10u", l="0.45u")
     N.strap([mr2], "vdd")
@@ -249,7 +249,7 @@ def _draw(ly, top, dx):
     hv_n = (2.2 + dx, 61.9 + dx)
     box(top, "ThickGateOx", hv_n[0], N_TOP - 10.0 - 1.0, hv_n[1], N_TOP + 0.9)
     # sg13_lv NMOS, 2.1 um clear of the thick oxide
-    mr1 = N.mos("nmos", 64.0, ["vss", "xr1"], w="5.9u", l="0.13u")
+    mr1 = N.mos("nmos", 64.0, ["vss", "xr1"], w="7.3u", l="0.13u")
     N.strap([mr1], "vb1")
     mrl = N.mos("nmos", 66.6, ["bbcm", "vrep"], w="1.5u", l="0.13u")
     N.strap([mrl], "vrep")

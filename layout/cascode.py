@@ -28,7 +28,8 @@ ROWS = {}
 
 def finger_cell(ly, name, pcell, w, l, ng, top_bus, bot_bus, m2w, bot_upper=True, stub=False,
                 top_gap=0.9, strap_w=0.3):
-    """One fingered MOS with its own wiring, in local um with Activ at (0..W, 0..FINGER):
+    """One fingered MOS with its own wiring, in local um with Activ at (0..W, 0..H), H the
+    finger width (w / ng):
     even source/drain strips (0, 2, ...) run down on Metal1 into a bus under the device
     (y -0.4 - bot_bus .. -0.4; Metal2 and Metal3 stacked on it when bot_upper), odd strips get a
     Metal1-Metal2 via column and a Metal2 strip m2w wide up to a Metal2 + Metal3 bus over the
@@ -43,7 +44,7 @@ def finger_cell(ly, name, pcell, w, l, ng, top_bus, bot_bus, m2w, bot_upper=True
     gates = lyt.shapes_of(dev, "GatPoly")
     act = [b for b in lyt.shapes_of(dev, "Activ") if b[3] - b[1] > 1]
     W = max(b[2] for b in act)
-    H = FINGER
+    H = max(b[3] for b in act)
     # Gate strap: poly bar 0.10 um off the Activ edge (Gat.d 0.07), contacts at 0.34 um pitch.
     gx1, gx2 = gates[0][0], gates[-1][2]
     lyt.box(c, "GatPoly", gx1, H + 0.10, gx2, H + 0.55)
@@ -51,7 +52,7 @@ def finger_cell(ly, name, pcell, w, l, ng, top_bus, bot_bus, m2w, bot_upper=True
     lyt.place(c, lyt.via(ly, "GatPoly", "Metal1", columns=ncol), (gx1 + gx2) / 2, H + 0.33)
     lyt.box(c, "Metal1", gx1, H + 0.25, gx2, H + 0.25 + strap_w)
     ROWS[name] = {"xs": [(g[0] + g[2]) / 2 for g in gates], "contacts": ncol, "w": W,
-                  "strap_w": strap_w}
+                  "h": H, "strap_w": strap_w}
     # Odd strips: a via column the strip's length (0.41 um pitch) and a Metal2 strip to the bus.
     nrow = 3 if stub else int((H - 0.3 + 0.12) / 0.41)
     yv = H - 0.75 if stub else H / 2
@@ -144,9 +145,10 @@ def draw(ly):
 
     # ---- Transistor stack. M1 mirrored (gate strap under it, ls1 bus at the bottom edge),
     # M2 upright; both buses under their devices' even strips are the shared d1 bus.
-    # M1: sg13_lv 24 x 10 um, l 0.13; ls1 bus 4 um of Metal2 + Metal3 (class-AB peaks of a few
+    # M1: sg13_lv 48 x 5 um, l 0.13 (short fingers for a low gate resistance: the sg13_lv card
+    # has none of its own, so the poly is all there is); ls1 bus 4 um of Metal2 + Metal3 (class-AB peaks of a few
     # mA, and the shortest run to the ls1 pad).
-    m1, w1 = finger_cell(ly, "cascode_m1", "nmos", "240u", "0.13u", 24, top_bus=4.1,
+    m1, w1 = finger_cell(ly, "cascode_m1", "nmos", "240u", "0.13u", 48, top_bus=4.1,
                          bot_bus=3.0, m2w=0.4, bot_upper=False)
     # M2: sg13_hv 50 x 10 um, l 0.45; ld1 bus 4 um of Metal2 + Metal3, d1 bus 3 um of
     # Metal1 + Metal2 + Metal3 along the device (M2's outer strips reach M1 along it).
@@ -154,8 +156,9 @@ def draw(ly):
                          bot_bus=3.0, m2w=0.6)
     x2 = 100.0
     x1 = x2 + (w2 - w1) / 2
-    y1 = 15.0                       # M1 Activ 5..15 (mirrored), ls1 bus 0..4.1
-    y2 = y1 + 3.8                   # M2 Activ 18.8..28.8, d1 bus 15.4..18.4 shared
+    h1 = ROWS["cascode_m1"]["h"]
+    y1 = 5.0 + h1                   # M1 Activ 5..10 (mirrored), ls1 bus 0..4.1
+    y2 = y1 + 3.8                   # M2 Activ 13.8..23.8, d1 bus 10.4..13.4 shared
     lyt.place(top, m1, x1, y1, mirror=True)
     lyt.place(top, m2, x2, y2)
     m1c = x1 + w1 / 2
@@ -168,10 +171,10 @@ def draw(ly):
     ptap(ly, top, xr, 0.3, 0.78, y2 + 9.2 - 0.3)   # stops under M2's gate exit to vdd
     ptap(ly, top, xl, ld1_y2 + 0.8, w2 + 3.0, 0.78)
     lyt.box(top, "Metal1", xl + 0.14, ld1_y2, xl + 0.64, ld1_y2 + 1.4)
-    ptap(ly, top, x1 - 2.28, 5.5, 0.78, 9.0)
-    ptap(ly, top, x1 + w1 + 1.5, 5.5, 0.78, 9.0)
-    lyt.box(top, "Metal1", xl + 0.14, 9.5, x1 - 1.64, 10.5)
-    lyt.box(top, "Metal1", x1 + w1 + 1.64, 9.5, xr + 0.64, 10.5)
+    ptap(ly, top, x1 - 2.28, 5.5, 0.78, h1 - 1.0)
+    ptap(ly, top, x1 + w1 + 1.5, 5.5, 0.78, h1 - 1.0)
+    lyt.box(top, "Metal1", xl + 0.14, 6.5, x1 - 1.64, 7.5)
+    lyt.box(top, "Metal1", x1 + w1 + 1.64, 6.5, xr + 0.64, 7.5)
     # Metal4 vss rail over the side strips and across the top, tied down every 4 um.
     yt1, yt2 = ld1_y2 + 2.5, ld1_y2 + 4.5           # top rail
     lyt.box(top, "Metal4", xl - 0.1, 5.5, xl + 0.88, yt2)
@@ -200,7 +203,7 @@ def draw(ly):
     # (95, 2.5); TopMetal1 joins it to XCEX1's top plate; XRB1 feeds it on Metal1 from the left.
     # The strap widens into a Metal1 plate under the ls1 bus (g1 to ls1 is Cex1's own pair, so
     # the plate's few fF there cost nothing), fed by a stack with four TopVia1.
-    gy1, gy2 = y1 - 10.55, y1 - 10.25
+    gy1, gy2 = y1 - h1 - 0.55, y1 - h1 - 0.25
     gxs = 95.0
     lyt.box(top, "Metal1", gxs - 1.7, 1.0, x1 + w1, gy2)
     g1_cuts = gate_stack(ly, top, gxs, 2.9, 3.4, 3.4)
@@ -276,9 +279,9 @@ def draw(ly):
     plate_w = gy2 - 1.0
     net.metal("plate", "s:0", "Metal1", xs[0] - gxs, plate_w)
     gatenet.strap_row(net, "s", xs, "Metal1", plate_w, row["contacts"] / len(xs))
-    r_f = gatenet.poly_ohm("sg13_lv_nmos", FINGER, 0.13)
+    r_f = gatenet.poly_ohm("sg13_lv_nmos", h1, 0.13)
     gatenet.fingers(net, ["s"], len(xs), r_f)
-    gatenet.record("cascode", "M1", "sg13_lv_nmos", "g1", ("d1", "ls1"), len(xs), FINGER, 0.13,
+    gatenet.record("cascode", "M1", "sg13_lv_nmos", "g1", ("d1", "ls1"), len(xs), h1, 0.13,
                    net, "g1", {"via stack": gatenet.cuts_ohm(g1_cuts),
                                "poly fingers": r_f / 3 / len(xs)})
     row = ROWS["cascode_m2"]

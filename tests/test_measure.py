@@ -299,3 +299,26 @@ def test_interpolate_at_inside_and_outside():
     assert interpolate_at([2, 0, 1], [20, 0, 10], 1.5) == pytest.approx(15)
     with pytest.raises(MeasureError, match="outside"):
         interpolate_at([0, 1], [0, 10], 1.5)
+
+
+def test_supply_power_on_uneven_steps():
+    from arbtx915.measure import supply_power_w
+    # 1.2 V, 5 mA DC plus a 3 mA sine whose whole periods fill the window, on uneven steps
+    t = np.sort(np.concatenate((np.linspace(0, 1e-6, 4001), np.linspace(0.5e-6, 0.6e-6, 777))))
+    i = -(5e-3 + 3e-3 * np.sin(2 * np.pi * 10e6 * t))
+    v = np.full_like(t, 1.2)
+    assert supply_power_w(t, v, i, 0.5e-6) == pytest.approx(6e-3, rel=1e-4)
+    # the last 0.1 us only: a ramp of current from 0 to 10 mA reads its mean, 5 mA
+    i2 = -10e-3 * np.clip((t - 0.9e-6) / 0.1e-6, 0, 1)
+    assert supply_power_w(t, v, i2, 0.1e-6) == pytest.approx(6e-3, rel=1e-3)
+
+
+def test_supply_power_refuses_a_short_or_garbled_record():
+    from arbtx915.measure import supply_power_w
+    t = np.linspace(0, 1e-7, 11)
+    with pytest.raises(MeasureError):
+        supply_power_w(t, np.ones(11), -np.ones(11), 0.5e-6)
+    with pytest.raises(MeasureError):
+        supply_power_w(t, np.ones(10), -np.ones(11), 0.5e-7)
+    with pytest.raises(MeasureError):
+        supply_power_w(t, np.full(11, np.nan), -np.ones(11), 0.5e-7)
