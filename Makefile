@@ -2,7 +2,10 @@
 #   make run    simulate the whole front end at typical from power-up and print its output lines
 #   make test   the measurement tests, then `signoff run` whole on every configuration in
 #               signoff/, then the list of open items (signoff/pending)
-#   make sim BENCH=cim3 CORNER=slow_cold   one bench at one corner, while designing
+#   make sim BENCH=cim3 CORNER=slow_cold   one bench at one corner, while designing, on the
+#               extracted leaves (each netlist re-extracted first if its drawing or schematic
+#               changed); SCHEMATIC=1 on the schematic cells; CONFIG=core (or a leaf) for
+#               another configuration in signoff/
 #   make layout  draw the core (build/layout/CELL.gds) with the kit's PCells
 #   make extracted  the kit's extraction of each drawn cell (build/extracted/CELL.spice, by
 #               `signoff extract`) and its fingers merged (build/merged/CELL.spice), the
@@ -33,28 +36,58 @@ run: extracted
 
 test: pytest extracted signoff pending
 
-# The drawn core, one GDS a cell; the kit's PCell library writes fixed-name files in TMPDIR,
-# so the script gets a folder of its own.
+# The drawn core, one GDS a cell. The kit's PCell library writes fixed-name files in TMPDIR,
+# so each drawing gets a folder of its own.
+define draw-cells
+@mkdir -p $(2)
+TMPDIR=$(CURDIR)/$(2) $(KLAYOUT_PYTHON) layout/arbtx915.py build/layout $(1)
+endef
+
 layout:
 	@echo "== drawing the core with the kit's PCells (build/layout/CELL.gds)"
-	@mkdir -p build/layout/tmp
-	TMPDIR=$(CURDIR)/build/layout/tmp $(KLAYOUT_PYTHON) layout/arbtx915.py build/layout $(LAYOUT_CELLS)
+	$(call draw-cells,$(LAYOUT_CELLS),build/layout/tmp)
 
-# Each configuration names build/merged/CELL.spice as its extracted netlist through the
+# Extraction of cell $(1) in its configuration signoff/$(2).toml, with $(3) as its progress
+# line. Each configuration names build/merged/CELL.spice as its extracted netlist through the
 # variable xnet; `-D xnet=` takes that away for the extraction itself, which is the kit's
 # (Magic's, one device a finger). layout/merge_fingers.py then joins each device's fingers
 # into one instance and keeps every extracted capacitor (doc/layout.rst says why).
-LEAVES := mixer_iq cascode driver bias
+# The blank line before endef keeps the steps of two cells apart when called in a loop.
+define extract-cell
+@echo "$(3)"
+@mkdir -p build/merged
+@signoff extract signoff/$(2).toml $(1) -D xnet= --out build/extract/$(2) --to build/extracted
+@$(PYTHON) layout/merge_fingers.py build/extracted/$(1).spice build/merged/$(1).spice
+
+endef
+
+# Every cell drawn and extracted again, whatever is up to date (LAYOUT_CELLS, LEAVES and TOPS
+# narrow it, as a fault's build does).
+LEAF_CELLS := mixer_iq cascode driver bias
+LEAVES := $(LEAF_CELLS)
 TOPS := arbtx915
 extracted: layout
 	@echo "== extracting each drawn cell and merging its fingers (build/merged/CELL.spice)"
-	@mkdir -p build/merged
-	@set -e; for c in $(LEAVES); do echo "   $$c"; \
-	  signoff extract signoff/$$c.toml $$c -D xnet= --out build/extract/$$c --to build/extracted; \
-	  $(PYTHON) layout/merge_fingers.py build/extracted/$$c.spice build/merged/$$c.spice; done
-	@set -e; for c in $(TOPS); do echo "   $$c (the core)"; \
-	  signoff extract signoff/core.toml $$c -D xnet= --out build/extract/core --to build/extracted; \
-	  $(PYTHON) layout/merge_fingers.py build/extracted/$$c.spice build/merged/$$c.spice; done
+	$(foreach c,$(LEAVES),$(call extract-cell,$c,$c,   $c))
+	$(foreach c,$(TOPS),$(call extract-cell,$c,core,   $c (the core)))
+
+# The same netlists as files, each redrawn and extracted only when it is older than what it is
+# made from. The driver's drawing takes parts from the cascode's, and the top draws every leaf.
+build/layout/%.gds: layout/arbtx915.py layout/lyt.py
+	$(call draw-cells,$*,build/layout/tmp/$*)
+
+build/layout/mixer_iq.gds: layout/mixer_iq.py
+build/layout/cascode.gds: layout/cascode.py
+build/layout/driver.gds: layout/driver.py layout/cascode.py
+build/layout/bias.gds: layout/bias.py
+build/layout/arbtx915.gds: layout/top.py $(LEAF_CELLS:%=layout/%.py)
+
+build/merged/%.spice: build/layout/%.gds cells/%.sp layout/merge_fingers.py
+	$(call extract-cell,$*,$*,== extracting $* (build/merged/$*.spice))
+
+build/merged/arbtx915.spice: build/layout/arbtx915.gds cells/arbtx915.sp \
+  $(LEAF_CELLS:%=cells/%.sp) layout/merge_fingers.py
+	$(call extract-cell,arbtx915,core,== extracting the core (build/merged/arbtx915.spice))
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -67,8 +100,27 @@ pending:
 	@echo "== signoff/pending (open items, printed on every run)"
 	@cat signoff/pending
 
-sim:
-	signoff sim signoff/arbtx915.toml $(BENCH) --corner $(CORNER)
+# One bench at one corner of signoff/$(CONFIG).toml, on the extracted netlists that the
+# configuration names (made first if missing or stale), or with SCHEMATIC=1 on the schematic
+# cells (cells/CELL.sp, signoff's --schematic), to try a cell's change before its drawing
+# follows. The benches add the drawn top's wiring between the leaves (benches/lib/top_wires.sp)
+# in both runs: a schematic run does not go back to the 20 fF a net that the schematic top
+# carried before the core was drawn, so it differs from the extracted run by the leaves'
+# drawings alone. The wiring file has no switch for it because signoff sets a parameter ahead
+# of the deck, where the file's own default would win. CONFIG=core SCHEMATIC=1 runs with no
+# wiring at all, as fn_core.sp takes it from the extracted top.
+CONFIG ?= arbtx915
+SIM_CELLS_arbtx915 := $(LEAF_CELLS)
+SIM_CELLS_core := $(LEAF_CELLS) arbtx915
+SIM_SCHEMATIC := $(filter-out 0,$(SCHEMATIC))
+SIM_CELLS := $(or $(SIM_CELLS_$(CONFIG)),$(CONFIG))
+SIM_NETLIST := $(if $(SIM_SCHEMATIC),schematic,extracted)
+# A run folder for each configuration, bench and netlist, so that the two runs can go at once.
+space := $(subst ,, )
+SIM_OUT := build/sim/$(CONFIG).$(subst $(space),.,$(strip $(BENCH))).$(SIM_NETLIST)
+sim: $(if $(SIM_SCHEMATIC),,$(SIM_CELLS:%=build/merged/%.spice))
+	@echo "== $(BENCH) at $(CORNER) (signoff/$(CONFIG).toml) on the $(SIM_NETLIST) netlists of $(SIM_CELLS) ($(if $(SIM_SCHEMATIC),cells/CELL.sp,build/merged/CELL.spice)), into $(SIM_OUT)"
+	signoff sim signoff/$(CONFIG).toml $(BENCH) --corner $(CORNER)$(if $(SIM_SCHEMATIC), --schematic) --out $(SIM_OUT)
 
 # Records too long for CI; each one's results go to records/ with the commit and command that
 # made them (arbtx915/records.py), a bench that failed at a corner recorded as a failure.

@@ -121,7 +121,13 @@ command, which judges every figure against the locked limits. Only a last line o
 a line every 30 s while it simulates, and ends with a short table of what the run measured
 (output power, the wanted line's margin, CIM3, LO leakage, image and the supply current at that
 drive), all at typical on the extracted leaves.
-`make sim BENCH=cim3 CORNER=slow_cold` runs one bench at one corner while designing. Records
+`make sim BENCH=cim3 CORNER=slow_cold` runs one bench at one corner while designing, on the
+extracted leaves; a leaf whose drawing or schematic changed since its netlist was made is drawn
+and extracted again first. With `SCHEMATIC=1` the bench runs on the schematic cells (`cells/`)
+instead, so that a change to a cell can be tried before its drawing follows. Both runs keep the
+drawn top's wiring between the leaves as loads (`benches/lib/top_wires.sp`), not the 20 fF a
+net that the schematic top carried before the core was drawn. `CONFIG=core` (or a leaf's name)
+runs a bench of that configuration, and each run writes into `build/sim/`. Records
 too long for CI write their results into `records/` with the commit and command that made them:
 `make p1db` (the full P1dB sweep on the extracted transistors, with the model's curve),
 `make corners5` (every row at slow_hot and fast_cold beside the CI corners), `make datasheet`
