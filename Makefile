@@ -26,13 +26,16 @@ CORNER ?= typical
 
 # The main job: the core drawn and extracted, then the whole front end simulated at typical
 # from power-up (the fn bench), a line of progress every 30 s, and its figures as a table.
+# signoff's output goes to build/run.log; its row lines are printed above the table and the
+# bench's raw figure line is left out.
 run: extracted
 	@echo "== simulating the whole front end at typical from power-up (fn bench; about 2 minutes)"
 	@set -e; start=$$(date +%s); \
 	  ( while sleep 30; do echo "   ... simulating, $$(( $$(date +%s) - start )) s"; done ) & hb=$$!; \
 	  trap 'kill $$hb 2>/dev/null' EXIT; \
-	  signoff sim signoff/arbtx915.toml fn --corner typical --out build/run
-	@$(PYTHON) -m arbtx915.runtable build/run/spec/fn/typical
+	  signoff sim signoff/arbtx915.toml fn --corner typical --out build/run >build/run.log 2>&1 \
+	  || { cat build/run.log; exit 1; }
+	@$(PYTHON) -m arbtx915.runtable build/run/spec/fn/typical build/run.log
 
 test: pytest extracted signoff pending
 

@@ -19,8 +19,10 @@ meas tran vlob_lo_start_v find v(xdut.vlob) at=1000n
 meas tran vlob_window_v avg v(xdut.vlob) from=1200n to=1700n
 let vlob_shift_pct = 100*abs(vlob_window_v - vlob_lo_start_v)/vlob_lo_start_v
 echo "vlob_shift_pct = $&vlob_shift_pct"
-meas tran idd_drive_a avg i(vsup) from=1200n to=1700n
-let idd_drive_ma = -1000*idd_drive_a
+* the current drawn from the supply (vsup's branch current is negative)
+let idd = -i(vsup)
+meas tran idd_drive_a avg idd from=1200n to=1700n
+let idd_drive_ma = 1000*idd_drive_a
 echo "idd_drive_ma = $&idd_drive_ma"
 write fn.raw v(ant) v(arec) v(xdut.xbias.sr)
 .endc

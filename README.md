@@ -118,9 +118,11 @@ command, which judges every figure against the locked limits. Only a last line o
     make test     # measurement tests, the drawn core, `signoff run` on every configuration, the open items
 
 `make run` took 2 minutes 5 seconds here (one core busy): it prints each step as it starts and
-a line every 30 s while it simulates, and ends with a short table of what the run measured
-(output power, the wanted line's margin, CIM3, LO leakage, image and the supply current at that
-drive), all at typical on the extracted leaves.
+a line every 30 s while it simulates, and ends with the sign-off tool's row lines and a short
+table of what the run measured (output power, the wanted line's margin, CIM3, LO leakage, image
+and the supply current drawn at that drive), all at typical on the extracted leaves. Its LO
+line is the floor that the run's own settling leaves, as the window starts 200 ns after the LO;
+the datasheet's LO line comes from the lo bench.
 `make sim BENCH=cim3 CORNER=slow_cold` runs one bench at one corner while designing, on the
 extracted leaves; a leaf whose drawing or schematic changed since its netlist was made is drawn
 and extracted again first. With `SCHEMATIC=1` the bench runs on the schematic cells (`cells/`)
