@@ -29,7 +29,7 @@ XMNS pg sn vss vss sg13_hv_nmos w=1u l=0.45u
 * 18 x 8 um, three times MP2
 XMPB1 vb1 pg vdd vdd sg13_hv_pmos w=144u l=0.5u ng=18
 * One 5.9 um finger at l 0.13 um, 1:41 of M1 by width
-XMR1 xr1 vb1 vss vss sg13_lv_nmos w=7.3u l=0.13u
+XMR1 xr1 vb1 vss vss sg13_lv_nmos w=5.9u l=0.13u
 * 10 um copy of the cascode M2, gate at vdd, holds MR1's drain at M1's drain voltage
 * Keep it at M2's current density, because at l 0.13 um DIBL makes the M1 to MR1 ratio
 * follow V_DS.

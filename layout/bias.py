@@ -249,7 +249,7 @@ def _draw(ly, top, dx):
     hv_n = (2.2 + dx, 61.9 + dx)
     box(top, "ThickGateOx", hv_n[0], N_TOP - 10.0 - 1.0, hv_n[1], N_TOP + 0.9)
     # sg13_lv NMOS, 2.1 um clear of the thick oxide
-    mr1 = N.mos("nmos", 64.0, ["vss", "xr1"], w="7.3u", l="0.13u")
+    mr1 = N.mos("nmos", 64.0, ["vss", "xr1"], w="5.9u", l="0.13u")
     N.strap([mr1], "vb1")
     mrl = N.mos("nmos", 66.6, ["bbcm", "vrep"], w="1.5u", l="0.13u")
     N.strap([mrl], "vrep")
