@@ -166,7 +166,7 @@ def transient(name, a_leg, nodes, folder=None, settle=T_SETTLE, dc_baseband=Fals
                                      % (a_leg, FULL_SCALE))
     folder = folder or _env("SIGNOFF_DIR")
     raw = name + ".raw"
-    saved = nodes + [n for n in (BIAS_PROBE,) + tuple(keep) if n not in nodes]
+    saved = nodes + [n for n in (BIAS_PROBE, BIAS_REF) + tuple(keep) if n not in nodes]
     f_lo, f_bb = chan or channel()
     if dc_baseband:
         tones, t_len, fs = (f_lo,), CW_PERIODS / f_lo, CW_SAMPLES * f_lo
@@ -178,21 +178,27 @@ def transient(name, a_leg, nodes, folder=None, settle=T_SETTLE, dc_baseband=Fals
                          dc_baseband=dc_baseband, chan=chan)
     ngrun.run(deck, folder, name, expect=[raw])
     vec = rawfile.read_vectors(os.path.join(folder, raw), ["time"] + saved)
-    check_bias_running(vec["time"], vec[BIAS_PROBE], name, t_len)
+    check_bias_running(vec["time"], vec[BIAS_PROBE], name, t_len, vec[BIAS_REF])
     spec = {n: spectrum.spectrum(vec["time"], vec[n], tones, t_len, fs) for n in nodes}
     return spec, vec
 
 
-# The voltage across the beta multiplier's RB: 77 mV running at typical (55-100 mV over the
-# corners), microvolts in the zero state.
+# The voltage across the beta multiplier's RB, its top sr against the on-chip vss: 77 mV
+# running at typical (55-100 mV over the corners), microvolts in the zero state. Both ends are
+# probed, because under large drive the on-chip vss moves by up to 0.1 V against board ground
+# with the stages' return current (bond-wire bounce) while the drop across RB stays within a few
+# mV.
 BIAS_PROBE = "v(xdut.xbias.sr)"
+BIAS_REF = "v(vss)"
 
 
-def check_bias_running(t, v_sr, name, t_len=T_WINDOW):
+def check_bias_running(t, v_sr, name, t_len=T_WINDOW, v_ref=None):
     """A failed operating point silently becomes a transient one, which can leave the
     self-biased loop in its zero state: refuse a run whose bias is not running over the
-    window (the last t_len of the record)."""
+    window (the last t_len of the record). v_ref is the node under RB (the on-chip vss)."""
     t, v_sr = np.asarray(t, dtype=float), np.asarray(v_sr, dtype=float)
+    if v_ref is not None:
+        v_sr = v_sr - np.asarray(v_ref, dtype=float)
     v = v_sr[t >= t[-1] - t_len]
     if float(np.min(v)) < 0.02:
         raise BenchError("%s: the bias is not running (%.3g V across RB)" % (name, np.min(v)))

@@ -134,7 +134,7 @@ def mixer_run(folder, a):
     root = _root()
     f_lo, f_bb = benches.channel()
     f_inj = f_lo + 3 * f_bb
-    saves = ["v(rf)", "i(vp1)", "v(xbias.sr)"]
+    saves = ["v(rf)", "i(vp1)", "v(xbias.sr)", "v(vss)"]
     body = [".param a_leg = %.9g" % a,
             ".param lo_amp = 0.35",
             ".param t_on = 0",
@@ -152,7 +152,7 @@ def mixer_run(folder, a):
     ngrun.run(deck, folder, "model_mixer", expect=[raw])
     vec = rawfile.read_vectors(os.path.join(folder, raw), ["time"] + saves)
     t = vec["time"]
-    benches.check_bias_running(t, vec["v(xbias.sr)"], "model_mixer")
+    benches.check_bias_running(t, vec["v(xbias.sr)"], "model_mixer", v_ref=vec["v(vss)"])
     tones = (f_lo, f_bb)
 
     def ph(node, f):
@@ -284,7 +284,7 @@ def stages_cw(folder, z1, z2, e_levels):
     source = "\n".join(["Venv env 0 PWL(%s)" % pwl,
                         "Bs1 s1 0 V = {bb_cm} + v(env)*cos(2*pi*%.12g*time)" % f_w])
     body = _stage_body(z1, f_w, source) + ["Rant ant 0 50"]
-    saves = ["v(ld1)", "i(vp2)", "v(ant)", "v(xbias.sr)"]
+    saves = ["v(ld1)", "i(vp2)", "v(ant)", "v(xbias.sr)", "v(vss)"]
     raw = "model_cw.raw"
     deck = block_deck("model stages CW staircase", body, saves,
                       "tran %g %g 0 %g\nwrite %s %s" % (T_STEP_CW, t, T_STEP_CW, raw,
@@ -292,7 +292,8 @@ def stages_cw(folder, z1, z2, e_levels):
     ngrun.run(deck, folder, "model_cw", expect=[raw])
     vec = rawfile.read_vectors(os.path.join(folder, raw), ["time"] + saves)
     tt = vec["time"]
-    benches.check_bias_running(tt, vec["v(xbias.sr)"], "model_cw", t_len=t - T_FIRST)
+    benches.check_bias_running(tt, vec["v(xbias.sr)"], "model_cw", t_len=t - T_FIRST,
+                               v_ref=vec["v(vss)"])
     fs = 40 * f_w
     out = []
     for e, t_end in zip(e_levels, ends):

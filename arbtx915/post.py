@@ -106,9 +106,9 @@ def _bias_running(raw):
     probe = benches.BIAS_PROBE
     if probe.lower() not in names:
         probe = flat_name(probe)
-    v = rawfile.read_vectors(raw, ["time", probe])
+    v = rawfile.read_vectors(raw, ["time", probe, benches.BIAS_REF])
     try:
-        benches.check_bias_running(v["time"], v[probe], raw)
+        benches.check_bias_running(v["time"], v[probe], raw, v_ref=v[benches.BIAS_REF])
     except benches.BenchError as e:
         raise SystemExit("post: %s" % e)
 

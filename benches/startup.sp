@@ -35,6 +35,7 @@ Xc vsup bbv su_chip
 .include benches/lib/bias_hint.sp
 .nodeset v(xc.xb.pg)={hint_pg} v(xc.xb.ng)={hint_ng} v(xc.xb.sn)=0 v(xc.xb.sr)={hint_sr}
 + v(xc.xb.vrep)={hint_vlob} v(xc.vlob)={hint_vlob} v(xc.xb.y)={hint_y} v(xc.xb.a)={hint_a} v(xc.xb.xo)={hint_xo}
++ v(xc.vb1)={hint_vb1} v(xc.vb3)={hint_vb3} v(xc.vb4)={hint_vb4}
 
 .control
 op

@@ -29,6 +29,8 @@ XMNS pg sn vss vss sg13_hv_nmos w=1u l=0.45u
 * 18 x 8 um, three times MP2
 XMPB1 vb1 pg vdd vdd sg13_hv_pmos w=144u l=0.5u ng=18
 * One 5.9 um finger at l 0.13 um, 1:41 of M1 by width
+* M1's 5 um fingers carry less current per um than this wider finger, so the width comes from
+* simulation, not from the ratio.
 XMR1 xr1 vb1 vss vss sg13_lv_nmos w=5.9u l=0.13u
 * 10 um copy of the cascode M2, gate at vdd, holds MR1's drain at M1's drain voltage
 * Keep it at M2's current density, because at l 0.13 um DIBL makes the M1 to MR1 ratio
@@ -40,7 +42,7 @@ XCB1 vb1 vss cap_cmim w=36u l=36u
 * vb3, replica of M3
 * 12 x 8 um, twice MP2
 XMPB3 vb3 pg vdd vdd sg13_hv_pmos w=96u l=0.5u ng=12
-* One 9.1 um finger at l 0.45 um, 1:66 of M3 by width
+* One 10.9 um finger at l 0.45 um, 1:55 of M3 by width
 XMR3 vb3 vb3 vss vss sg13_hv_nmos w=10.9u l=0.45u
 * 2 pF (36 x 36 um), 87 ohm at 916 MHz against the driver's 8 kohm gate feed
 XCB3 vb3 vss cap_cmim w=36u l=36u
@@ -50,7 +52,7 @@ XCB3 vb3 vss cap_cmim w=36u l=36u
 * driver.
 * 4 x 5 um at l 1 um, 2.5 times MN1
 XMNB4 vb4 ng vss vss sg13_hv_nmos w=20u l=1u ng=4
-* 4 x 5.5 um at l 0.4 um, 1:55 of M4 by width
+* 4 x 6.25 um at l 0.4 um, 1:48 of M4 by width
 XMR4 vb4 vb4 vdd vdd sg13_hv_pmos w=25u l=0.4u ng=4
 
 * vlob reference

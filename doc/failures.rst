@@ -224,3 +224,43 @@ Failures met while drawing and extracting the core (2026-12-20):
        led Newton in (a larger ESR or the traps' elements in another order did the same).
      - Hints on the replicas' outputs vb1, vb3 and vb4 as well (benches/lib/bias_hint.sp), in
        every deck that carries the stages: the sp bench converges at once at every corner.
+
+Failures met while drawing the gate networks and re-balancing the stages (2026-12-20):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The signed-off gain (13.8 dB at typical) was not the drawn core's: with the sg13_hv
+       devices as m copies and the drawn gate networks, the same bias reads 18.3 dB (gain
+       bench, extracted, before the re-balance).
+     - The finger merge wrote M2, M3 and M4 as one instance each, and the kit's sg13_hv cards
+       add their gate-resistance offset rgo once per instance (35 ohm for M3 where its 60
+       fingers read 1.2 ohm); the capacitance-only extraction kept no gate wiring at all
+       (drawn-core review, case F8).
+     - sg13_hv RF devices written as m copies of one finger, each RF device's drawn gate
+       network in series with its gate (doc/layout.rst), and the idle currents given back.
+   * - The first gate stacks read 1.2 ohm more than their cut count promised.
+     - The kit's via-stack PCell draws one TopVia1 (2.2 ohm) whatever its columns and rows.
+     - A 2 x 2 grid of Metal5-to-TopMetal1 vias over the Metal1-to-Metal5 array: 1.19 ohm a
+       stack.
+   * - M1 idled at 0.98 mA instead of 1.3 mA once drawn as 48 fingers of 5 um, with its
+       replica at 7.3 um (iq bench and a current probe at typical, extracted).
+     - The replica is one wider finger, and narrow fingers carry less current per um, so the
+       ratio moved with M1's finger width.
+     - The replica back to one 5.9 um finger, set by simulation: M1 1.28 mA.
+   * - The model bench refused its CW staircase at typical ("the bias is not running", -0.6 mV
+       at RB's top) once the stages had their truer gain.
+     - The probe read RB's top against board ground; at full drive the on-chip vss moves by up
+       to 0.1 V with the stages' return current through the ground bond wires, while the drop
+       across RB stays at 76 +- 4 mV (the same run with vss saved).
+     - Every bias probe reads across RB, sr against the on-chip vss.
+   * - The startup and loop benches' operating points at slow_cold fell to the transient
+       fallback (zero state, startup 0) after the replicas were re-sized.
+     - Their hints covered the loops' nodes but not the replicas' outputs, which moved by 8-11
+       mV; at -40 C Newton no longer found the running state.
+     - Hints on vb1, vb3 and vb4 in those benches too, from the new running state: both converge
+       at once at slow_cold, startup 1 in 20 mismatch samples there.

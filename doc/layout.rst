@@ -53,8 +53,9 @@ What is matched, and how
 - Bias: the PMOS mirror (MP1, MP2, MPB1, MPB3) as one 42-finger device of 8 um fingers with
   MP1 and MP2 at its centroid; the core NMOS MN2 MN2 MN1 MN2 MN2 common-centroid; the vlob
   buffer's input pair MA1/MA2 as one ABBA device.
-- Stages: M1 (24 fingers) under M2 (50 fingers) sharing the d1 bus; M4 as two 60-finger halves
-  mirrored about one lout bus, its n-well tied to ld2 by ntap1s under one NWell box.
+- Stages: M1 (48 fingers of 5 um) under M2 (50 fingers of 10 um) sharing the d1 bus; M4 as two
+  60-finger halves mirrored about one lout bus, its n-well tied to ld2 by ntap1s under one NWell
+  box.
 
 The simulated netlist: the extraction with its fingers merged
 -------------------------------------------------------------
@@ -75,6 +76,102 @@ fingers of each device into one instance (w summed, ng the finger count, the jun
 perimeters summed on their nets), as the layout-versus-schematic match does, and keeps every
 extracted capacitor and every passive as extracted. The sign-off tool checks that the netlist
 matches the schematic and holds Magic's capacitance.
+
+One instance with ng = N is not the same device to the kit's sg13_hv cards, though: PSP adds
+their gate-resistance offset rgo (35 ohm NMOS, 15 ohm PMOS) once per instance, where N fingers
+in parallel divide it by N, so a merged 60-finger M3 read about 36 ohm of gate resistance where
+its fingers read about 1.2 ohm. The merge therefore writes M2, M3 and M4 as m copies of one
+finger (ng = 1, m = N, w and the junctions a finger's share), which the layout-versus-schematic
+match accepts as the same device. Copies share one mismatch draw, and no mismatch row depends
+on these three; the matched devices (the switches, the bias cell) stay one instance each. The
+capacitance-only extraction keeps no gate wiring at all, so the merge also puts each RF
+device's drawn gate network in series with its gate (next section).
+
+Gate networks as drawn
+----------------------
+
+Each RF device's gate is fed through drawn wiring: a via stack from the gate net's TopMetal1,
+a Metal1 strap or plate, the GatPoly contacts, and the poly fingers themselves. The drawing
+script describes that wiring as it draws it (``layout/gatenet.py``): straps and plates as metal
+runs of their drawn length and width, each via stack from its drawn cut counts, the contacts
+shared out among the fingers, and each finger as a poly line with its gate load spread along
+it. Sheet and cut resistances are the kit's typical ones (its parasitics file: GatPoly 7,
+Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1 0.018 ohm/sq; Cont 15, Via1 to Via4 9, TopVia1
+2.2 ohm a cut). The network is reduced to the series resistance that an RC network shows at low
+frequency: with every finger's gate charging at the same rate, R = sum(R_k I_k^2) / I^2. A
+finger fed from one end reads a third of its end-to-end resistance, fed from both a twelfth.
+
+The sg13_lv cards have no gate resistance, so for M1 and the switches the resistor in the
+netlist is the whole drawn network, poly included. The sg13_hv cards do model their fingers'
+poly (rshg 20 ohm/sq NMOS, 40 ohm/sq PMOS), as if contacted at both ends (the kit's wrapper
+fixes ngcon = 2), and add rgo. The drawn network counts their fingers with the card's rshg as
+drawn (one end), and the resistor in the netlist is that less the card's own poly part. The
+layout script writes each cell's networks to ``build/layout/CELL.gates.json`` and prints them;
+the merge refuses a network whose device it cannot find once in the extraction.
+``tests/test_gatenet.py`` checks the reduction on geometries with known answers (one finger from
+one end and from both, fingers in parallel, a loaded strap fed from one end and from both, the
+kit's via figures) and the merge on a small netlist.
+
+Each device as drawn, computed by the layout script (``make layout``); "card" is what the
+sg13_hv card adds by itself as m copies, "series" the resistor written into the netlist:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 44 12 8 12 12
+
+   * - device
+     - gate drawing
+     - drawn
+     - card
+     - series
+     - in all
+   * - M1
+     - 48 x 5 um fingers, one end; Metal1 plate under the ls1 bus; stack with 4 TopVia1
+     - 3.91
+     - 0
+     - 3.91
+     - 3.91
+   * - M2
+     - 50 x 10 um, one end; 2 um Metal1 strap under the ld1 bus; stack with 4 TopVia1
+     - 5.32
+     - 1.44
+     - 4.58
+     - 6.02
+   * - M3
+     - 60 x 10 um, one end; Metal1 plate under the ls2 bus; stack with 4 TopVia1
+     - 4.63
+     - 1.20
+     - 4.01
+     - 5.22
+   * - M4
+     - 2 x 60 x 10 um, one end; 0.9 um straps joined in a Metal1 plate; stack with 4 TopVia1
+     - 5.24
+     - 0.82
+     - 4.55
+     - 5.37
+   * - S1-S8
+     - 2 x 3 x 8 um, one end; one contact a unit, Metal2 stub to the LO track
+     - 39.5-40.2
+     - 0
+     - 39.5-40.2
+     - 39.5-40.2
+
+Resistances in ohm.
+
+Of the drawn figures, the poly fingers take 1.87 (M1), 2.96 (M2), 2.47 (M3), 2.78 (M4) and 23.9
+ohm (a switch), each stack 1.19 ohm, and a switch's contacts and stub 14.3 ohm. The drawing
+before (a 0.3 um Metal1 strap fed from one end through a 2 x 2 stack with one TopVia1, M1 as 24
+fingers of 10 um) computes to 26.6, 18.9, 22.8 and 17.0 ohm in series for M1 to M4 with the
+same reduction. The kit's via-stack PCell draws one TopVia1 whatever its size, 2.2 ohm on its
+own, so the gate stacks add a 2 x 2 grid of Metal5-to-TopMetal1 vias. The plates under the
+ls1 and ls2 buses add a few fF between gate and source, beside Cex1 and Cex2 on the same pair.
+
+Not counted: the LO tracks, links and feeds of the mixer (the LO net itself, shared by two
+switches, about 5 ohm of 1 um Metal3 end to end), the GatPoly bar beside each Metal1 strap
+(parallel to a strap of a hundredth of its resistance), and the kit's corner spread of sheet
+resistance. The switches keep their first drawing, 40 ohm against the plan's 10: their gates
+sit behind the 4 pF LO coupling, where 40 ohm in series with a switch pair's gates sets a pole
+near 50 GHz.
 
 What extraction changed
 -----------------------

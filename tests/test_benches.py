@@ -61,6 +61,18 @@ def test_a_bias_in_its_zero_state_is_refused():
         benches.check_bias_running(t, np.where(t < 300e-9, 0.077, 1e-6), "fell off")
 
 
+def test_the_bias_probe_reads_across_rb_under_ground_bounce():
+    import numpy as np
+    t = np.linspace(0, 800e-9, 40001)
+    bounce = 0.1 * np.sin(2 * np.pi * 916e6 * t)
+    # running: 77 mV across RB while the on-chip vss moves 0.1 V against board ground
+    benches.check_bias_running(t, 0.077 + bounce, "running", v_ref=bounce)
+    with pytest.raises(benches.BenchError):
+        benches.check_bias_running(t, 0.077 + bounce, "against board ground")
+    with pytest.raises(benches.BenchError):
+        benches.check_bias_running(t, 2e-6 + bounce, "zero state", v_ref=bounce)
+
+
 def test_command_decks_take_the_configurations_options(tmp_path):
     assert benches.spice_options(os.path.join(ROOT, "signoff", "arbtx915.toml")) \
         .startswith(".options method=trap")

@@ -14,9 +14,9 @@
 .param hint_xo = {hint_vlob + 0.03}
 * The replicas' outputs to the stages, hints too: with the board's harmonic traps the sp bench's
 * operating point at slow_cold fell to the transient fallback with the nine hints above alone,
-* and converged at once with these (operating points of the sp bench, extracted, 2026-12-20:
-* vb1 0.563 / 0.486 / 0.418 V, vb3 0.800 / 0.732 / 0.668 V, vb4 0.263 / 0.462 / 0.658 V at
-* slow_cold / typical / fast_hot).
+* and the startup and loop benches' did after the replicas were re-sized. Values: the running
+* state of the iq bench on the extracted cells (vb1 0.563 / 0.486 / 0.418 V, vb3 0.792 / 0.720 /
+* 0.652 V, vb4 0.272 / 0.473 / 0.672 V at slow_cold / typical / fast_hot).
 .param hint_vb1 = {0.486 - 0.607*(vdd - 1.2)}
-.param hint_vb3 = {0.732 - 0.551*(vdd - 1.2)}
-.param hint_vb4 = {0.462 + 1.647*(vdd - 1.2)}
+.param hint_vb3 = {0.720 - 0.581*(vdd - 1.2)}
+.param hint_vb4 = {0.473 + 1.669*(vdd - 1.2)}

@@ -11,7 +11,7 @@
 .param t_ramp = 200n
 .include benches/lib/channel.sp
 .include benches/lib/frontend.sp
-.save v(ant) v(arec) v(xdut.vlob) i(vsup) v(xdut.xbias.sr)
+.save v(ant) v(arec) v(xdut.vlob) i(vsup) v(xdut.xbias.sr) v(vss)
 .control
 set filetype=binary
 tran 40p 1700n 0 40p
@@ -24,5 +24,5 @@ let idd = -i(vsup)
 meas tran idd_drive_a avg idd from=1200n to=1700n
 let idd_drive_ma = 1000*idd_drive_a
 echo "idd_drive_ma = $&idd_drive_ma"
-write fn.raw v(ant) v(arec) v(xdut.xbias.sr)
+write fn.raw v(ant) v(arec) v(xdut.xbias.sr) v(vss)
 .endc
