@@ -28,6 +28,14 @@ T_SETTLE = 200e-9
 T_SETTLE_LO = 300e-9
 T_WINDOW = 500e-9
 T_STEP = 40e-12
+# The lo bench alone: a 12 ps step ceiling and reltol 3e-4. At 40 ps and 1e-4 its error control
+# rejected 30 % of the time points; the ceiling now sets most steps. The 30 samples at typical
+# took 64.7 CPU-minutes against 87.4, the worst lo_leak_dbc moved 0.04 dB and no sample more
+# than 0.27 dB (signoff sim lo at typical, 5affbcf against this setting). Looser ones fail:
+# reltol 3e-4 at 40 ps moved sample 6 (-69.6 dBc) by 1.2 dB, 250 ns of settling samples 6 and 8
+# by 0.9 dB.
+T_STEP_LO = 12e-12
+OPTIONS_LO = "reltol=3e-4"
 # The spur run (baseband at a DC offset): a window of 100 LO periods, sampled 48 times a period.
 CW_PERIODS = 100
 CW_SAMPLES = 48
@@ -113,11 +121,12 @@ def bias_hints(prefix):
 
 
 def frontend_deck(title, a_leg, saves, control, t_on="0", v_start="{vdd}", t_ramp="1n",
-                  dc_baseband=False, chan=None):
+                  dc_baseband=False, chan=None, options=""):
     """A deck of the whole front end from benches/lib/frontend.sp, at the channel of
     benches/lib/channel.sp or at chan = (f_lo, f_bb); with dc_baseband the baseband sits at a
     DC offset (I = a_leg, Q = 0: the same envelope as the tone, with the LO's harmonics the
-    only lines made)."""
+    only lines made). options, if given, follow the configuration's [spice] options and
+    override them for this deck."""
     root = os.getcwd()
     # A power-up from zero supply starts from the all-zero operating point, with no hints.
     hints = [] if v_start == "0" else bias_hints("xdut.")
@@ -144,7 +153,7 @@ def frontend_deck(title, a_leg, saves, control, t_on="0", v_start="{vdd}", t_ram
         ".include %s/benches/lib/top_wires.sp" % root,
         "Xwires xdut.rf ld1 xdut.vb1 xdut.vb3 xdut.vb4 xdut.vlob xdut.bbcm vss top_wires"]
         + hints + [
-        spice_options(),
+        spice_options()] + ([".options " + options] if options else []) + [
         ".save %s" % " ".join(saves),
         ".control",
         "set filetype=binary",
@@ -154,13 +163,14 @@ def frontend_deck(title, a_leg, saves, control, t_on="0", v_start="{vdd}", t_ram
 
 
 def transient(name, a_leg, nodes, folder=None, settle=T_SETTLE, dc_baseband=False, keep=(),
-              chan=None):
+              chan=None, step=T_STEP, options=""):
     """One front-end transient from the operating point at leg amplitude a_leg, settle seconds
     and the coherent window; returns node -> (freqs, spectrum) of the window and the raw
     vectors. The window is 500 ns (2 MHz bins); with dc_baseband it is 100 LO periods (bins
     f_lo/100 apart, sampled at 48 f_lo), as only the LO must be coherent. The vectors in keep
     are saved too, with no spectrum taken; chan = (f_lo, f_bb) puts the run on another
-    channel than benches/lib/channel.sp's."""
+    channel than benches/lib/channel.sp's; step is the step ceiling and options override the
+    configuration's for this run."""
     if a_leg > FULL_SCALE * (1 + 1e-9):
         raise measure.AboveFullScale("a = %.4g V a leg is above full scale %.3g V"
                                      % (a_leg, FULL_SCALE))
@@ -173,9 +183,9 @@ def transient(name, a_leg, nodes, folder=None, settle=T_SETTLE, dc_baseband=Fals
     else:
         tones, t_len, fs = (f_lo, f_bb), T_WINDOW, 40e9
     deck = frontend_deck(name, a_leg, saved,
-                         "tran %g %g 0 %g\nwrite %s %s" % (T_STEP, settle + t_len, T_STEP, raw,
+                         "tran %g %g 0 %g\nwrite %s %s" % (step, settle + t_len, step, raw,
                                                           " ".join(saved)),
-                         dc_baseband=dc_baseband, chan=chan)
+                         dc_baseband=dc_baseband, chan=chan, options=options)
     ngrun.run(deck, folder, name, expect=[raw])
     vec = rawfile.read_vectors(os.path.join(folder, raw), ["time"] + saved)
     check_bias_running(vec["time"], vec[BIAS_PROBE], name, t_len)
@@ -288,7 +298,8 @@ def lo():
     900 to 932 MHz under mismatch."""
     d = drive_params()
     f_lo, f_bb = channel()
-    spec, _ = transient("lo", d["a_0dbm"], ["v(ant)"], settle=T_SETTLE_LO)
+    spec, _ = transient("lo", d["a_0dbm"], ["v(ant)"], settle=T_SETTLE_LO, step=T_STEP_LO,
+                        options=OPTIONS_LO)
     fr, X = spec["v(ant)"]
     w = _line(spec, "v(ant)", f_lo + f_bb)
     _say("lo_leak_dbc", measure.lo_leak_dbc(fr, X, f_lo, f_bb))
