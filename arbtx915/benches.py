@@ -28,14 +28,16 @@ T_SETTLE = 200e-9
 T_SETTLE_LO = 300e-9
 T_WINDOW = 500e-9
 T_STEP = 40e-12
-# The lo bench alone: a 12 ps step ceiling and reltol 3e-4. At 40 ps and 1e-4 its error control
-# rejected 30 % of the time points; the ceiling now sets most steps. The 30 samples at typical
-# took 64.7 CPU-minutes against 87.4, the worst lo_leak_dbc moved 0.04 dB and no sample more
-# than 0.27 dB (signoff sim lo at typical, 5affbcf against this setting). Looser ones fail:
-# reltol 3e-4 at 40 ps moved sample 6 (-69.6 dBc) by 1.2 dB, 250 ns of settling samples 6 and 8
-# by 0.9 dB.
+# The lo bench alone: a 12 ps step ceiling and reltol 5e-4. At 40 ps and 1e-4 the error control
+# rejected 30 % of the time points; here the ceiling sets most steps. The 30 samples at typical
+# took 59.2 CPU-minutes against 87.4, the worst lo_leak_dbc moved 0.04 dB, no sample more than
+# 0.27 dB, and the worst wanted_margin_db 0.001 dB (signoff sim lo --corner typical --samples 30
+# on 5affbcf and with these two values). Margins that the 908 MHz line sets rose by up to 3.1 dB,
+# as that line read 2-3 dB high at the 40 ps ceiling. Looser settings fail: reltol 3e-4 at
+# the 40 ps or at a 15 ps ceiling moved sample 6 (-69.6 dBc) by 1.2 dB, and 250 ns of settling
+# moved samples 6 and 8 by 0.9 dB.
 T_STEP_LO = 12e-12
-OPTIONS_LO = "reltol=3e-4"
+OPTIONS_LO = "reltol=5e-4"
 # The spur run (baseband at a DC offset): a window of 100 LO periods, sampled 48 times a period.
 CW_PERIODS = 100
 CW_SAMPLES = 48

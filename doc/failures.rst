@@ -212,3 +212,10 @@ Failures met while drawing and extracting the core (2026-12-20):
        led Newton in (a larger ESR or the traps' elements in another order did the same).
      - Hints on the replicas' outputs vb1, vb3 and vb4 as well (benches/lib/bias_hint.sp), in
        every deck that carries the stages: the sp bench converges at once at every corner.
+   * - The lo bench with 250 ns of settling in place of 300 ns moved lo_leak_dbc by 0.9 dB in
+       mismatch samples 6 and 8 (-69.6 and -61.3 dBc; lo bench at typical, extracted, on
+       5affbcf), though the nominal transient's residue after 250 ns is -79 dBc.
+     - The nominal run has no imbalance, so its residue shows only what the settling adds. In a
+       mismatch sample the leakage from the sample's own imbalance is still settling at 250 ns.
+     - T_SETTLE_LO stays 300 ns. The bench was made cheaper by its step ceiling and reltol
+       instead (12 ps and 5e-4, 59.2 against 87.4 CPU-minutes for the 30 samples).
