@@ -352,3 +352,44 @@ another run is named:
   now runs the rest of each finger in the silicided diffusion, about 0.15 ohm in all at an
   estimated 7 ohm/sq against lout's 100 ohm; the capacitance-only extraction does not see it.
 
+
+Review of the drawn core
+------------------------
+
+One independent review read the drawn core's netlists, layout scripts, benches and results, and
+ran benches and exploration decks in a copy. Each case was seen in a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 5 30 21
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - F8
+     - The simulated gate resistance was not the drawn one: the finger merge wrote each device
+       as one instance, so the sg13_hv cards added rgo once (M3 about 36 ohm where its fingers
+       read 1.2), the sg13_lv cards add none, and the capacitance-only extraction dropped the
+       drawn gate wiring (15-22 ohm by hand). With the devices as copies and those estimates
+       the gain at typical read about 15.7 dB against the signed-off 13.8 dB.
+     - high
+     - sg13_hv RF devices written as m copies of one finger; every RF device's drawn gate
+       network computed by the layout script and put in series with its gate; M1 to M4 drawn
+       with plates or wide straps and stacks with four TopVia1, M1 as 48 fingers of 5 um; the
+       idle currents given back (M1 1.3, M3 1.3, M4 1.1 mA) and the 0 dBm drive re-searched.
+     - tests/test_gatenet.py; doc/layout.rst (each device's network); every row of the sign-off
+       configuration on the netlists with the networks; cim3 bench (supply current and
+       efficiency at 0 dBm).
+   * - F9
+     - An open antenna takes M4 to 3.08 V drain to source at fast_hot and full scale, over the
+       sg13_hv limit; no bench loads the output with anything but 50 ohm.
+     - med.
+     - Not built yet (the architecture, section 11.2).
+     - open: signoff/pending
+   * - F10
+     - The pins have no ESD protection, and the 80 fF pad is an estimate.
+     - med.
+     - Not built yet (the architecture, section 11.3).
+     - open: signoff/pending
