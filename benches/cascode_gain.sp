@@ -46,6 +46,7 @@ Rmix mix rf 25
 .include benches/lib/bias_hint.sp
 .nodeset v(xbias.pg)={hint_pg} v(xbias.ng)={hint_ng} v(xbias.sn)=0 v(xbias.sr)={hint_sr}
 + v(xbias.vrep)={hint_vlob} v(vlob)={hint_vlob} v(xbias.y)={hint_y} v(xbias.a)={hint_a} v(xbias.xo)={hint_xo}
++ v(vb1)={hint_vb1} v(vb3)={hint_vb3} v(vb4)={hint_vb4}
 
 .control
 * A failed operating point silently becomes a transient one: check that the bias runs (77 mV

@@ -47,8 +47,10 @@ Xbias0 vdd 0 bbcm0 vb10 vb30 vb40 vlob0 bias
 .include benches/lib/bias_hint.sp
 .nodeset v(xbias.pg)={hint_pg} v(xbias.ng)={hint_ng} v(xbias.sn)=0 v(xbias.sr)={hint_sr}
 + v(xbias.vrep)={hint_vlob} v(vlob)={hint_vlob} v(xbias.y)={hint_y} v(xbias.a)={hint_a} v(xbias.xo)={hint_xo}
++ v(vb1)={hint_vb1} v(vb3)={hint_vb3} v(vb4)={hint_vb4}
 .nodeset v(xbias0.pg)={hint_pg} v(xbias0.ng)={hint_ng} v(xbias0.sn)=0 v(xbias0.sr)={hint_sr}
 + v(xbias0.vrep)={hint_vlob} v(vlob0)={hint_vlob} v(xbias0.y)={hint_y} v(xbias0.a)={hint_a} v(xbias0.xo)={hint_xo}
++ v(vb10)={hint_vb1} v(vb30)={hint_vb3} v(vb40)={hint_vb4}
 
 * ---- LO: four phases, each copy through its own 50 ohm, bond wire and pad.
 Blip slip 0 V = {lo_amp}*env(time-{t_on})*cos(2*pi*{f_lo}*(time-{t_on}))
