@@ -393,3 +393,25 @@ ran benches and exploration decks in a copy. Each case was seen in a run.
      - med.
      - Not built yet (the architecture, section 11.3).
      - open: signoff/pending
+
+Results of F8, extracted, typical / slow_cold / fast_hot, from the CI run of 4c0e787 against
+the CI run of 06a26c5 (the same figures as 5affbcf's) before the change:
+
+- The networks as drawn, computed by the layout script: M1 3.9, M2 4.6, M3 4.0, M4 4.5 ohm in
+  series with the gate (26.6, 18.9, 22.8 and 17.0 ohm for the drawing before, by the same
+  reduction), the switches 39.5-40.2 ohm (doc/layout.rst).
+- With only the devices written as copies and the networks added, at the old idle currents,
+  the gain at typical read 18.3 dB (gain bench, before M1 was redrawn) and the least K 3.7
+  (sp bench), against 13.8 dB and 9.2: more than the review's 15.7 dB estimate, as the review
+  counted 15-22 ohm of network where the redrawn gates have 4-5.
+- After the re-balance (M1 1.28, M3 1.33, M4 1.11 mA at typical): gain 16.6 / 11.6 / 18.8 dB
+  (13.8 / 11.0 / 15.5 before), K at least 4.12 / 4.37 / 4.01 (9.2 / 10.0 / 8.6), |Delta| at most
+  0.977, S22 -17.7 / -14.6 / -12.8 dB (-21.0 / -15.6 / -13.8), CIM3 -48.1 / -44.1 / -50.1 dBc,
+  the largest spur -65.4 / -67.1 / -70.9 dBc, quiescent 3.87 mA at typical (4.54) and 2.38 /
+  5.94 mA at slow_cold / fast_hot (2.87 / 6.86).
+- At 0 dBm (cim3 bench, the drive found by its search: 43.8 / 63.1 / 37.6 mV a leg): supply
+  current 11.1 / 10.0 / 12.8 mA and efficiency 7.6 / 9.4 / 6.0 %, against 12.1 mA and 6.9 % at
+  typical before (make p1db on 2747632).
+- The device stress rose with the gain at full scale: stress_lv 1.282 V at slow_cold (1.241 V
+  before; a mixer switch's gate to bulk, the same with the switches' networks set to zero in a
+  copy), stress_hv 2.65 V at fast_hot (2.53 V; ld1 to the bulk of the cascode M2).

@@ -21,7 +21,7 @@ cascode's top to the core's edge with a branch to the driver's input, vb4 crosse
 on TopMetal2.
 
 Areas (``CELL.area_um2`` of the drawn cells, ``signoff run`` of each cell's configuration in the
-CI runs of 2026-12-20 on commits 17b4713 and cf4d3fa, which agree):
+CI runs of 2026-12-20 on commits 17b4713, cf4d3fa and 4c0e787, which agree):
 
 =========  =============  ===========
 cell       size (um)      area (um2)
@@ -63,11 +63,12 @@ The simulated netlist: the extraction with its fingers merged
 The kit's extraction (Magic, through ``signoff extract``) writes one device a finger: 394 MOS
 for the core against 28 in the schematic. Simulated that way, the chain's transients take about
 ten times as long (gain bench at typical: 8.5 min against 50 s), which the CI budget does not
-hold, and the kit's model gives a one-finger device a far smaller gate resistance than the same
-fingers as one device: M3's input conductance at 916 MHz is 0.02 mS finger by finger, 0.64 mS
-as one 60-finger device and 0.70 mS in the schematic (AC runs of M3 alone at typical, an
-exploration deck). Finger by finger, ld1 lost most of its load and the chain read 19.8 dB of
-gain at typical.
+hold. The kit's model also gives a one-finger sg13_hv device a far smaller gate resistance than
+the same fingers as one instance: M3's input conductance at 916 MHz is 0.02 mS finger by finger,
+0.64 mS as one 60-finger device and 0.70 mS in the schematic (AC runs of M3 alone at typical, an
+exploration deck). Finger by finger, with no gate wiring at all, the chain read 19.8 dB of gain
+at typical; the first merge took the one-instance figure, and the drawn core now takes the
+fingers' own with the drawn wiring in series (below).
 
 So every configuration names its own extracted netlist (``extracted``, the route that the
 sign-off tool offers for a project's own extraction): ``make extracted`` runs the kit's
@@ -220,3 +221,24 @@ vlob phase margin  73.4 / 71.9 / 74.4 deg       73.4 / 71.9 / 74.5 deg
 
 The core's own configuration (signoff/core.toml) runs the function row on the extracted top,
 wiring between the leaves included: 43.7 / 41.3 / 43.1 dB in the same CI run.
+
+With the gate networks
+----------------------
+
+The rows on the netlists with the drawn gate networks and the stages re-balanced (M1 1.28, M3
+1.33, M4 1.11 mA at typical), typical / slow_cold / fast_hot, extracted. Before: the merged
+netlists without gate networks (CI run of 06a26c5). After: the CI run of 4c0e787.
+
+=================  ===========================  ===========================
+row                before (06a26c5)             after (4c0e787)
+=================  ===========================  ===========================
+function (dB)      43.7 / 41.2 / 43.0           44.1 / 40.1 / 43.8
+gain (dB)          13.8 / 11.0 / 15.5           16.6 / 11.6 / 18.8
+compression (dB)   -0.47 / -1.89 / +0.34        -0.23 / -1.89 / +0.20
+cim3 (dBc)         -48.7 / -43.2 / -50.6        -48.1 / -44.1 / -50.1
+s22 (dB)           -21.0 / -15.6 / -13.8        -17.7 / -14.6 / -12.8
+stability_k        9.2 / 10.0 / 8.6             4.1 / 4.4 / 4.0
+quiescent (mA)     2.87 / 4.54 / 6.86           2.38 / 3.87 / 5.94
+stress_lv (V)      1.17 / 1.24 / 1.10           1.21 / 1.28 / 1.14
+stress_hv (V)      2.27 / 1.99 / 2.53           2.39 / 2.12 / 2.65
+=================  ===========================  ===========================

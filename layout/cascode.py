@@ -274,26 +274,12 @@ def draw(ly):
     # ---- Gate networks as drawn (layout/gatenet.py)
     row = ROWS["cascode_m1"]
     xs = [x1 + x for x in row["xs"]]
-    net = gatenet.Network()
-    net.resistor("g1", "plate", gatenet.cuts_ohm(g1_cuts))
-    plate_w = gy2 - 1.0
-    net.metal("plate", "s:0", "Metal1", xs[0] - gxs, plate_w)
-    gatenet.strap_row(net, "s", xs, "Metal1", plate_w, row["contacts"] / len(xs))
-    r_f = gatenet.poly_ohm("sg13_lv_nmos", h1, 0.13)
-    gatenet.fingers(net, ["s"], len(xs), r_f)
-    gatenet.record("cascode", "M1", "sg13_lv_nmos", "g1", ("d1", "ls1"), len(xs), h1, 0.13,
-                   net, "g1", {"via stack": gatenet.cuts_ohm(g1_cuts),
-                               "poly fingers": r_f / 3 / len(xs)})
+    gatenet.strapped_device("cascode", "M1", "sg13_lv_nmos", "g1", ("d1", "ls1"), xs,
+                            row["contacts"], h1, 0.13, g1_cuts, gy2 - 1.0,
+                            shared=[(xs[0] - gxs, gy2 - 1.0)])
     row = ROWS["cascode_m2"]
     xs = [x2 + x for x in row["xs"]][::-1]
-    net = gatenet.Network()
-    net.resistor("vdd", "run", gatenet.cuts_ohm(m2_cuts))
-    net.metal("run", "s:0", "Metal1", vsx - xs[0], sy2 - sy1)
-    gatenet.strap_row(net, "s", [-x for x in xs], "Metal1", sy2 - sy1,
-                      row["contacts"] / len(xs))
-    r_f = gatenet.poly_ohm("sg13_hv_nmos", FINGER, 0.45)
-    gatenet.fingers(net, ["s"], len(xs), r_f)
-    gatenet.record("cascode", "M2", "sg13_hv_nmos", "vdd", ("d1", "ld1"), len(xs), FINGER, 0.45,
-                   net, "vdd", {"via stack": gatenet.cuts_ohm(m2_cuts),
-                                "poly fingers": r_f / 3 / len(xs)})
+    gatenet.strapped_device("cascode", "M2", "sg13_hv_nmos", "vdd", ("d1", "ld1"), xs,
+                            row["contacts"], FINGER, 0.45, m2_cuts, sy2 - sy1,
+                            shared=[(vsx - xs[0], sy2 - sy1)])
     return top

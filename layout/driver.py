@@ -255,27 +255,13 @@ def draw(ly):
     # ---- Gate networks as drawn (layout/gatenet.py)
     row = ROWS["driver_m3"]
     xs = [x3 + x for x in row["xs"]]
-    net = gatenet.Network()
-    net.resistor("g3", "plate", gatenet.cuts_ohm(g3_cuts))
-    plate_w = g2y - 1.0
-    net.metal("plate", "s:0", "Metal1", xs[0] - gx, plate_w)
-    gatenet.strap_row(net, "s", xs, "Metal1", plate_w, row["contacts"] / len(xs))
-    r_f = gatenet.poly_ohm("sg13_hv_nmos", FINGER, 0.45)
-    gatenet.fingers(net, ["s"], len(xs), r_f)
-    gatenet.record("driver", "M3", "sg13_hv_nmos", "g3", ("ld2", "ls2"), len(xs), FINGER, 0.45,
-                   net, "g3", {"via stack": gatenet.cuts_ohm(g3_cuts),
-                               "poly fingers": r_f / 3 / len(xs)})
+    gatenet.strapped_device("driver", "M3", "sg13_hv_nmos", "g3", ("ld2", "ls2"), xs,
+                            row["contacts"], FINGER, 0.45, g3_cuts, g2y - 1.0,
+                            shared=[(xs[0] - gx, g2y - 1.0)])
     row = ROWS["driver_m4"]
     xs = [x4 + x for x in row["xs"]]
-    net = gatenet.Network()
-    net.resistor("vb4", "plate", gatenet.cuts_ohm(vb4_cuts))
-    net.metal("plate", "edge", "Metal1", x4 - 0.3 - vx, sb2 - sa1)
-    r_f = gatenet.poly_ohm("sg13_hv_pmos", FINGER, 0.4)
-    for tag in ("a", "b"):
-        net.metal("edge", "%s:0" % tag, "Metal1", xs[0] - x4 + 0.3, row["strap_w"])
-        gatenet.strap_row(net, tag, xs, "Metal1", row["strap_w"], row["contacts"] / len(xs))
-        gatenet.fingers(net, [tag], len(xs), r_f)
-    gatenet.record("driver", "M4", "sg13_hv_pmos", "vb4", ("ld2", "lout"), 2 * len(xs), FINGER,
-                   0.4, net, "vb4", {"via stack": gatenet.cuts_ohm(vb4_cuts),
-                                     "poly fingers": r_f / 3 / (2 * len(xs))})
+    gatenet.strapped_device("driver", "M4", "sg13_hv_pmos", "vb4", ("ld2", "lout"), xs,
+                            row["contacts"], FINGER, 0.4, vb4_cuts, row["strap_w"],
+                            shared=[(x4 - 0.3 - vx, sb2 - sa1)],
+                            per_row=[(xs[0] - x4 + 0.3, row["strap_w"])], rows=("a", "b"))
     return top

@@ -139,12 +139,13 @@ class Network:
 
 
 def strap_row(net, tag, xs, layer, width, contacts_per_finger):
-    """A strap of width um on layer along fingers at x positions xs (um), with nodes 'tag:i'
-    at each finger and each finger's contact node 'tag:ci' below it through its share of the
-    GatPoly contacts. Returns the strap's node names."""
+    """A strap of width um on layer along fingers at x positions xs (um, nearest the feed
+    first), with nodes 'tag:i' at each finger and each finger's contact node 'tag:ci' below it
+    through its share of the GatPoly contacts. Returns the strap's node names."""
     for i, x in enumerate(xs):
         if i:
-            net.metal("%s:%d" % (tag, i - 1), "%s:%d" % (tag, i), layer, x - xs[i - 1], width)
+            net.metal("%s:%d" % (tag, i - 1), "%s:%d" % (tag, i), layer, abs(x - xs[i - 1]),
+                      width)
         net.resistor("%s:%d" % (tag, i), "%s:c%d" % (tag, i), CUT["Cont"] / contacts_per_finger)
     return ["%s:%d" % (tag, i) for i in range(len(xs))]
 
@@ -170,6 +171,32 @@ def model_part(model, n_fingers, w_finger, l):
     rgo and the fingers fed from both ends (ngcon = 2), N in parallel."""
     rshg, rgo = MODEL_GATE[model]
     return (rgo + rshg * w_finger / (12 * l)) / n_fingers
+
+
+def strapped_device(cell, device, model, gate, nets, xs, contacts, w_finger, l, cuts, strap_w,
+                    shared=(), per_row=(), rows=("s",)):
+    """Records a device whose fingers (at xs, nearest the feed first, contacted at one end)
+    hang from Metal1 straps strap_w wide: a via stack of cuts from the gate net, the Metal1
+    runs shared (length, width) to where the rows part, then each row's own runs per_row to its
+    first finger. contacts is one row's GatPoly contact count."""
+    net = Network()
+    net.resistor(gate, "stack", cuts_ohm(cuts))
+    node = "stack"
+    for k, (length, width) in enumerate(shared):
+        net.metal(node, "run%d" % k, "Metal1", length, width)
+        node = "run%d" % k
+    r_f = poly_ohm(model, w_finger, l)
+    for tag in rows:
+        prev = node
+        for k, (length, width) in enumerate(per_row):
+            net.metal(prev, "%s:run%d" % (tag, k), "Metal1", length, width)
+            prev = "%s:run%d" % (tag, k)
+        net.resistor(prev, "%s:0" % tag, 0.0)
+        strap_row(net, tag, xs, "Metal1", strap_w, contacts / len(xs))
+        fingers(net, [tag], len(xs), r_f)
+    n = len(xs) * len(rows)
+    return record(cell, device, model, gate, nets, n, w_finger, l, net, gate,
+                  {"via stack": cuts_ohm(cuts), "poly fingers": r_f / 3 / n})
 
 
 # Devices recorded by the drawing scripts, by cell.

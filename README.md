@@ -87,7 +87,10 @@ CPU-minutes (user and system time of all its processes), against a budget of 150
 One klayout.db script draws the core with the kit's PCells (`make layout`, into
 `build/layout/`); the pads stay outside it. Every row of the sign-off configuration runs on the
 extracted leaves, and the top cell has its own configuration (`signoff/core.toml`) with DRC and
-LVS of all five cells and the function row on the extracted top. Floorplan, matching and what
+LVS of all five cells and the function row on the extracted top. The extraction is
+capacitance only, so the layout script computes each RF device's drawn gate network (straps,
+via stacks, contacts and poly fingers) and the merge puts it in series with the device's gate:
+3.9 to 4.6 ohm for M1 to M4 and 40 ohm for each mixer switch. Floorplan, matching and what
 extraction changed: `doc/layout.rst`.
 
 ![the drawn core](doc/core.png)
@@ -142,7 +145,7 @@ packages and runs `make test`.
 | path | what |
 |---|---|
 | `cells/` | one subcircuit a file: `mixer_iq`, `cascode`, `driver`, `bias`, and the top `arbtx915` |
-| `layout/` | the drawing: `arbtx915.py` (entry), one file a cell, `lyt.py` (primitives), `merge_fingers.py` (the extracted netlists' fingers merged) |
+| `layout/` | the drawing: `arbtx915.py` (entry), one file a cell, `lyt.py` (primitives), `gatenet.py` (the RF devices' gate networks), `merge_fingers.py` (the extracted netlists' fingers merged, the gate networks added) |
 | `benches/` | ngspice decks (`fn`, `fn_core`, `gain`, `iq`, `sp`, `startup`, `loop`, and each leaf's own row); `benches/lib/` the board harness, the bench circuit, the channel, the drive levels and the top's wiring |
 | `arbtx915/` | the measurement package: raw files, coherent spectra, gain, compression, CIM3, drive search, terminal stress, S-parameters; `benches.py` the command benches (`comp`, `cim3`, `lo`, `stress`), `post.py` the decks' post-run figures; `model.py` the system model, `modelbench.py` its bench (block runs, the model, the transistor chain beside it) and the recorded sweeps (`p1db`, `gainf`); `runtable.py` the table of `make run`, `records.py` the records' collector |
 | `tests/` | tests of the measurements and of the model; `tests/faults/` the planted faults; `tests/cases/` the model's own parameter file for its tests |
@@ -154,7 +157,10 @@ packages and runs `make test`.
 
 `signoff/pending` lists what is not met, each with its best figure and its recorded attempts:
 the cascode's headroom line at slow_cold (three attempts), the stretch row on the idle current
-at every corner (6.9 mA at fast_hot; two attempts met it on the schematic for 2.5 dB of gain
-and were not taken), and the stress on a mixer switch in the state where the bias has not
-started (three attempts; the best, 1.09 V against 1.32 V on the schematic, is not drawn yet).
-CI prints it on every run.
+at every corner (5.9 mA at fast_hot after the stages' idle currents were given back; two
+attempts on the bias resistor met it on the schematic for 2.5 dB of gain and were not taken),
+the stress on a mixer switch in the state where the bias has not started (three attempts; the
+best, 1.09 V against 1.32 V on the schematic, is not drawn yet), and the mixer switches' gate
+network (40 ohm against the plan's 10 ohm, with no measured cost). It also lists what is not
+built yet: the load range, the pins with their ESD protection, and the modes. CI prints it on
+every run.
