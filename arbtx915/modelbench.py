@@ -473,11 +473,13 @@ def model_bench():
     report_model(chain, a_ss, full, ss["noise_v2_hz"])
 
 
-# The P1dB record (make p1db): the chain's drive from 2 dB under the model's 0 dBm drive in
+# The P1dB record (make p1db): the chain's drive from 4 dB under the model's 0 dBm drive in
 # 1 dB steps, until the gain lies 1.5 dB under its small-signal value or the drive reaches
-# full scale; the model's curve on a 0.25 dB grid beside it.
+# full scale; the model's curve on a 0.25 dB grid beside it. The sweep must start under 0 dBm
+# out for the 0 dBm figures: at slow_cold the class-AB stages expand by up to 1.9 dB, which put
+# a start 2 dB under at +0.35 dBm.
 P1DB_STEP_DB = 1.0
-P1DB_START_DB = -2.0
+P1DB_START_DB = -4.0
 P1DB_STOP_DB = 1.5
 
 

@@ -42,6 +42,10 @@ sign-off configuration for ``signoff sim``.
      - 27 C
      - wcs
 
+The crossed-corner runs below were made on the netlists before the drawn gate networks and
+the stages' re-balance (doc/layout.rst, "Gate networks as drawn"); they have not been run again
+since, so their figures are those of the earlier design.
+
 Command (``make crossed``)::
 
     signoff sim records/crossed.toml gain sp startup loop iq stress comp \

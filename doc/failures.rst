@@ -271,3 +271,9 @@ Failures met while drawing the gate networks and re-balancing the stages (2026-1
        mV; at -40 C Newton no longer found the running state.
      - Hints on vb1, vb3 and vb4 in those benches too, from the new running state: both converge
        at once at slow_cold, startup 1 in 20 mismatch samples there.
+   * - make p1db stopped at slow_cold ("0 lies outside the points' span 0.349 to 5.23"): no
+       supply current at 0 dBm and no P1dB there.
+     - The sweep started 2 dB under the model's 0 dBm drive, and with the truer gain the
+       class-AB stages expand by 1.9 dB at slow_cold, so its first point already gave
+       +0.35 dBm.
+     - The sweep starts 4 dB under.
