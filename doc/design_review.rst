@@ -408,7 +408,8 @@ the CI run of 06a26c5 (the same figures as 5affbcf's) before the change:
   (13.8 / 11.0 / 15.5 before), K at least 4.12 / 4.37 / 4.01 (9.2 / 10.0 / 8.6), |Delta| at most
   0.977, S22 -17.7 / -14.6 / -12.8 dB (-21.0 / -15.6 / -13.8), CIM3 -48.1 / -44.1 / -50.1 dBc,
   the largest spur -65.4 / -67.1 / -70.9 dBc, quiescent 3.87 mA at typical (4.54) and 2.38 /
-  5.94 mA at slow_cold / fast_hot (2.87 / 6.86).
+  5.94 mA at slow_cold / fast_hot (2.87 / 6.86). The worst of the 30 LO samples reads -44.9 dBc
+  (-48.5 dBc before): the LO line rises with the gain while the wanted line stays at 0 dBm.
 - At 0 dBm (cim3 bench, the drive found by its search: 43.8 / 63.1 / 37.6 mV a leg): supply
   current 11.1 / 10.0 / 12.8 mA and efficiency 7.6 / 9.4 / 6.0 %, against 12.1 mA and 6.9 % at
   typical before (make p1db on 2747632).
