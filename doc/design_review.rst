@@ -214,7 +214,13 @@ took 0.4 dB of gain: 13.8 / 11.0 / 15.5 dB, compression -0.47 / -1.89 / +0.34 dB
   bias hints fewer) 1392 s on 8 cores and 118.7 CPU-minutes, with a record running beside it;
   5366dbb 1394 s and 142.9 CPU-minutes; 06a26c5 (only the records' tooling and a test added)
   1517 s and 133.4 CPU-minutes, with one simulation beside it. The figure moves by a fifth
-  between runs on this machine; the highest keeps 7 minutes of the budget in hand.
+  between runs on this machine; the highest keeps 7 minutes of the budget in hand. With the
+  drawn gate networks and the re-balance (and the lo bench's step control, about 28
+  CPU-minutes cheaper on its own), the CI run of 92cae31 took 1750 s and 173.2 CPU-minutes
+  with nothing beside it: within the 180 ceiling, over the 150 budget (signoff/pending). The
+  comp and cim3 benches at typical take 8.6 CPU-minutes together (timed alone on 6cb1232);
+  without the gate networks the same two took 11.8, as the drive search needed more steps, so
+  the networks themselves cost no step size.
 - S1: the core configuration (signoff/core.toml): DRC and LVS of the five cells pass, and the
   function row on the extracted top reads 43.7 / 41.3 / 43.1 dB.
 

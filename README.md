@@ -77,10 +77,12 @@ The LO-leakage row runs on the extracted leaves like every other row, which is s
 the specification's schematic. The full list of open items is `signoff/pending`; the reviews'
 cases and the runs that cover them are in `doc/design_review.rst`, the crossed and five-corner
 runs in `doc/corners.rst`, the datasheet's characteristics in `doc/datasheet.rst`. The CI run
-behind the table (`make test` on a clean clone of 06a26c5, every configuration in `signoff/`
-run whole, the planted faults included) took 1517 s (25 minutes) on 8 cores and 133.4
-CPU-minutes (user and system time of all its processes), against a budget of 150; the run of
-5366dbb, with the same figures to the last digit, took 1394 s and 142.9 CPU-minutes.
+behind the table (`make test` on a clean clone of 4c0e787, every configuration in `signoff/`
+run whole, the planted faults included) ran beside two records on a loaded machine; the next
+one, on a clean clone of 92cae31 (the same benches and netlists; the table's figures), took
+1750 s (29 minutes) on 8 cores with nothing beside it and 173.2 CPU-minutes (user and system
+time of all its processes): within the ceiling of 180 but over the budget of 150, an open item
+in `signoff/pending`.
 
 ## The drawn core
 
