@@ -217,7 +217,8 @@ took 0.4 dB of gain: 13.8 / 11.0 / 15.5 dB, compression -0.47 / -1.89 / +0.34 dB
   between runs on this machine; the highest keeps 7 minutes of the budget in hand. With the
   drawn gate networks and the re-balance (and the lo bench's step control, about 28
   CPU-minutes cheaper on its own), the CI run of 92cae31 took 1750 s and 173.2 CPU-minutes
-  with nothing beside it: within the 180 ceiling, over the 150 budget (signoff/pending). The
+  with nothing beside it, and that of 6514cee (docs only beside it) 1928 s and 185.0: over the
+  150 budget and, in the second run, over the 180 ceiling (signoff/pending). The
   comp and cim3 benches at typical take 8.6 CPU-minutes together (timed alone on 6cb1232);
   without the gate networks the same two took 11.8, as the drive search needed more steps, so
   the networks themselves cost no step size.

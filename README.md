@@ -81,8 +81,9 @@ behind the table (`make test` on a clean clone of 4c0e787, every configuration i
 run whole, the planted faults included) ran beside two records on a loaded machine; the next
 one, on a clean clone of 92cae31 (the same benches and netlists; the table's figures), took
 1750 s (29 minutes) on 8 cores with nothing beside it and 173.2 CPU-minutes (user and system
-time of all its processes): within the ceiling of 180 but over the budget of 150, an open item
-in `signoff/pending`.
+time of all its processes), and the one after it, on 6514cee (docs only beside 92cae31), 1928 s
+and 185.0 CPU-minutes: over the budget of 150 and, in the second run, over the ceiling of 180,
+an open item in `signoff/pending`.
 
 ## The drawn core
 
