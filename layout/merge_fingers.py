@@ -31,6 +31,7 @@ cannot read (a continuation line, an instance with a missing parameter, two subc
 outside a subcircuit, a gate record with no device or more than one) stops it with a message.
 """
 
+import json
 import os
 import re
 import sys
@@ -211,7 +212,6 @@ def top_gates(leaf_gates, top_text):
 
 def read_gates(path):
     """(cell, records) of a gate file."""
-    import json
     try:
         with open(path) as f:
             d = json.load(f)
