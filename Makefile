@@ -78,13 +78,13 @@ extracted: layout
 	$(foreach c,$(TOPS),$(call extract-cell,$c,core,   $c (the core)))
 
 # The same netlists as files, each redrawn and extracted only when it is older than what it is
-# made from. The driver's drawing takes parts from the cascode's, and the top draws every leaf.
+# made from. Every drawing reads lyt.py and gatenet.py, and the top draws every leaf.
 build/layout/%.gds: layout/arbtx915.py layout/lyt.py layout/gatenet.py
 	$(call draw-cells,$*,build/layout/tmp/$*)
 
 build/layout/mixer_iq.gds: layout/mixer_iq.py
 build/layout/cascode.gds: layout/cascode.py
-build/layout/driver.gds: layout/driver.py layout/cascode.py
+build/layout/driver.gds: layout/driver.py
 build/layout/bias.gds: layout/bias.py
 build/layout/arbtx915.gds: layout/top.py $(LEAF_CELLS:%=layout/%.py)
 

@@ -18,126 +18,6 @@ tabs; TopMetal1 MIM top plates and the rf, g1, vdd and ld1 runs.
 import gatenet
 import lyt
 
-# Finger pitch of the kit's MOS PCells is fixed by l; every device is one PCell instance with
-# 10 um fingers (the schematic's w / ng), gate fingers strapped in GatPoly + Metal1 on one side.
-FINGER = 10.0
-# Each finger cell's gate fingers (x centres, local um) and its strap's contact count, for
-# the gate networks (layout/gatenet.py).
-ROWS = {}
-
-
-def finger_cell(ly, name, pcell, w, l, ng, top_bus, bot_bus, m2w, bot_upper=True, stub=False,
-                top_gap=0.9, strap_w=0.3):
-    """One fingered MOS with its own wiring, in local um with Activ at (0..W, 0..H), H the
-    finger width (w / ng):
-    even source/drain strips (0, 2, ...) run down on Metal1 into a bus under the device
-    (y -0.4 - bot_bus .. -0.4; Metal2 and Metal3 stacked on it when bot_upper), odd strips get a
-    Metal1-Metal2 via column and a Metal2 strip m2w wide up to a Metal2 + Metal3 bus over the
-    device (y 10 + top_gap .. 10 + top_gap + top_bus); with stub, only the strip's top 1.3 um
-    is contacted and the Metal2 runs from there (less Metal2 over the device, for a node that
-    must stay light); the gate fingers are joined by a GatPoly bar at y 10.10-10.55 contacted
-    all along to a Metal1 strap strap_w wide from y 10.25. Returns (cell, W)."""
-    c = ly.create_cell(name)
-    dev = lyt.device(ly, pcell, w=w, l=l, ng=ng)
-    lyt.place(c, dev, 0, 0)
-    strips = lyt.shapes_of(dev, "Metal1")
-    gates = lyt.shapes_of(dev, "GatPoly")
-    act = [b for b in lyt.shapes_of(dev, "Activ") if b[3] - b[1] > 1]
-    W = max(b[2] for b in act)
-    H = max(b[3] for b in act)
-    # Gate strap: poly bar 0.10 um off the Activ edge (Gat.d 0.07), contacts at 0.34 um pitch.
-    gx1, gx2 = gates[0][0], gates[-1][2]
-    lyt.box(c, "GatPoly", gx1, H + 0.10, gx2, H + 0.55)
-    ncol = int((gx2 - gx1 - 0.30) / 0.34) + 1
-    lyt.place(c, lyt.via(ly, "GatPoly", "Metal1", columns=ncol), (gx1 + gx2) / 2, H + 0.33)
-    lyt.box(c, "Metal1", gx1, H + 0.25, gx2, H + 0.25 + strap_w)
-    ROWS[name] = {"xs": [(g[0] + g[2]) / 2 for g in gates], "contacts": ncol, "w": W,
-                  "h": H, "strap_w": strap_w}
-    # Odd strips: a via column the strip's length (0.41 um pitch) and a Metal2 strip to the bus.
-    nrow = 3 if stub else int((H - 0.3 + 0.12) / 0.41)
-    yv = H - 0.75 if stub else H / 2
-    ytop = H + top_gap
-    for i, s in enumerate(strips):
-        xc = (s[0] + s[2]) / 2
-        if i % 2:
-            v = lyt.via(ly, "Metal1", "Metal2", rows=nrow)
-            lyt.place(c, v, xc, yv)
-            yb = yv + lyt.bbox(v)[1]
-            lyt.box(c, "Metal2", xc - m2w / 2, yb, xc + m2w / 2, ytop)
-        else:
-            lyt.box(c, "Metal1", s[0], -0.5, s[2], 0.0)
-    # Buses, as wide as the device; Metal2 + Metal3 in parallel (Metal1 too under the device).
-    bx1, bx2 = 0.0, W
-    _bus(ly, c, "Metal2", bx1, ytop, bx2, ytop + top_bus)
-    yb2 = -0.4
-    lyt.box(c, "Metal1", bx1, yb2 - bot_bus, bx2, yb2)
-    if bot_upper:
-        _bus(ly, c, "Metal1", bx1, yb2 - bot_bus, bx2, yb2)
-    return c, W
-
-
-def _bus(ly, c, bottom, x1, y1, x2, y2):
-    """A bus box from layer bottom up to Metal3, joined by a via array over its area."""
-    layers = ("Metal1", "Metal2", "Metal3")
-    for L in layers[layers.index(bottom):]:
-        lyt.box(c, L, x1, y1, x2, y2)
-    lyt.place(c, fit_via(ly, bottom, "Metal3", x2 - x1, y2 - y1), (x1 + x2) / 2, (y1 + y2) / 2)
-
-
-def fit_via(ly, bottom, top, w, h):
-    """The largest via-stack array whose metal fits in w x h um (arrays over 3 x 3 take the
-    wider V1.b1 spacing, so the pitch is read back from the drawn stack)."""
-    ncol = max(1, int((w - 0.1) / 0.41))
-    nrow = max(1, int((h - 0.1) / 0.41))
-    while True:
-        v = lyt.via(ly, bottom, top, columns=ncol, rows=nrow)
-        x1, y1, x2, y2 = lyt.bbox(v)
-        if x2 - x1 <= w + 1e-6 and y2 - y1 <= h + 1e-6:
-            return v
-        if x2 - x1 > w + 1e-6:
-            ncol -= 1
-        if y2 - y1 > h + 1e-6:
-            nrow -= 1
-
-
-def gate_stack(ly, c, x, y, w, h):
-    """A Metal1-to-TopMetal1 stack for a gate feed, centred at (x, y) in a w x h um box: a
-    Metal1-Metal5 via array and as many Metal5-TopMetal1 vias as fit at 1.7 um pitch (the
-    kit's stack PCell draws one TopVia1 whatever its size). Returns its cut counts."""
-    arr = fit_via(ly, "Metal1", "Metal5", w, h)
-    lyt.place(c, arr, x, y)
-    counts = lyt.cuts(arr)
-    nx, ny = max(1, int((w - 1.64) / 1.7) + 1), max(1, int((h - 1.64) / 1.7) + 1)
-    top = lyt.via(ly, "Metal5", "TopMetal1")
-    for i in range(nx):
-        for j in range(ny):
-            lyt.place(c, top, x + (i - (nx - 1) / 2) * 1.7, y + (j - (ny - 1) / 2) * 1.7)
-    lyt.box(c, "TopMetal1", x - (nx - 1) * 0.85 - 0.82, y - (ny - 1) * 0.85 - 0.82,
-            x + (nx - 1) * 0.85 + 0.82, y + (ny - 1) * 0.85 + 0.82)
-    counts["TopVia1"] = nx * ny
-    return counts
-
-
-def ptap(ly, c, x, y, w, h):
-    """A substrate tie (ptap1) with its Activ at (x, y), w x h um."""
-    lyt.place(c, lyt.device(ly, "ptap1", w="%gu" % w, l="%gu" % h), x, y)
-
-
-def mim(ly, c, x, y, size):
-    """A cap_cmim with its MIM at (x, y), size x size um; returns (x1, y1, x2, y2) of the MIM."""
-    lyt.place(c, lyt.device(ly, "cmim", w="%gu" % size, l="%gu" % size), x, y)
-    return x, y, x + size, y + size
-
-
-def gate_feed(ly, c, l, x, y, gate_x, port):
-    """A gate-feed rppd (w 1 um, length l um) turned to run along x, its body from x - l to x
-    at y..y+1: the port end on Metal1 down to the cell's bottom edge (labelled there), the gate
-    end joined on Metal1 to the gate's stack at gate_x."""
-    lyt.place(c, lyt.device(ly, "rppd", w="1u", l="%gu" % l), x, y, rot=90)
-    lyt.box(c, "Metal1", x + 0.13, y + 0.02, gate_x + 0.35, y + 0.98)
-    lyt.box(c, "Metal1", x - l - 0.43, 0.0, x - l - 0.13, y + 0.98)
-    lyt.label(c, "Metal1", x - l - 0.28, 0.1, port)
-
 
 def draw(ly):
     top = ly.create_cell("cascode")
@@ -148,15 +28,15 @@ def draw(ly):
     # M1: sg13_lv 48 x 5 um, l 0.13 (short fingers for a low gate resistance: the sg13_lv card
     # has none of its own, so the poly is all there is); ls1 bus 4 um of Metal2 + Metal3 (class-AB peaks of a few
     # mA, and the shortest run to the ls1 pad).
-    m1, w1 = finger_cell(ly, "cascode_m1", "nmos", "240u", "0.13u", 48, top_bus=4.1,
-                         bot_bus=3.0, m2w=0.4, bot_upper=False)
+    m1, w1 = lyt.finger_cell(ly, "cascode_m1", "nmos", "240u", "0.13u", 48, top_bus=4.1,
+                             bot_bus=3.0, m2w=0.4, bot_upper=False)
     # M2: sg13_hv 50 x 10 um, l 0.45; ld1 bus 4 um of Metal2 + Metal3, d1 bus 3 um of
     # Metal1 + Metal2 + Metal3 along the device (M2's outer strips reach M1 along it).
-    m2, w2 = finger_cell(ly, "cascode_m2", "nmosHV", "500u", "0.45u", 50, top_bus=4.0,
-                         bot_bus=3.0, m2w=0.6)
+    m2, w2 = lyt.finger_cell(ly, "cascode_m2", "nmosHV", "500u", "0.45u", 50, top_bus=4.0,
+                             bot_bus=3.0, m2w=0.6)
     x2 = 100.0
     x1 = x2 + (w2 - w1) / 2
-    h1 = ROWS["cascode_m1"]["h"]
+    h1 = lyt.ROWS["cascode_m1"]["h"]
     y1 = 5.0 + h1                   # M1 Activ 5..10 (mirrored), ls1 bus 0..4.1
     y2 = y1 + 3.8                   # M2 Activ 13.8..23.8, d1 bus 10.4..13.4 shared
     lyt.place(top, m1, x1, y1, mirror=True)
@@ -167,12 +47,12 @@ def draw(ly):
     # ---- Substrate ties (vss): long ptap1 strips left and right of the stack, a strip over the
     # ld1 bus, and strips 1.5 um from each side of M1, joined to the side strips on Metal1.
     xl, xr = x2 - 3.0, x2 + w2 + 1.7               # left and right strips, 0.78 um wide
-    ptap(ly, top, xl, 5.5, 0.78, ld1_y2 + 0.8 - 5.5)      # abuts the top strip
-    ptap(ly, top, xr, 0.3, 0.78, y2 + 9.2 - 0.3)   # stops under M2's gate exit to vdd
-    ptap(ly, top, xl, ld1_y2 + 0.8, w2 + 3.0, 0.78)
+    lyt.ptap(ly, top, xl, 5.5, 0.78, ld1_y2 + 0.8 - 5.5)      # abuts the top strip
+    lyt.ptap(ly, top, xr, 0.3, 0.78, y2 + 9.2 - 0.3)   # stops under M2's gate exit to vdd
+    lyt.ptap(ly, top, xl, ld1_y2 + 0.8, w2 + 3.0, 0.78)
     lyt.box(top, "Metal1", xl + 0.14, ld1_y2, xl + 0.64, ld1_y2 + 1.4)
-    ptap(ly, top, x1 - 2.28, 5.5, 0.78, h1 - 1.0)
-    ptap(ly, top, x1 + w1 + 1.5, 5.5, 0.78, h1 - 1.0)
+    lyt.ptap(ly, top, x1 - 2.28, 5.5, 0.78, h1 - 1.0)
+    lyt.ptap(ly, top, x1 + w1 + 1.5, 5.5, 0.78, h1 - 1.0)
     lyt.box(top, "Metal1", xl + 0.14, 6.5, x1 - 1.64, 7.5)
     lyt.box(top, "Metal1", x1 + w1 + 1.64, 6.5, xr + 0.64, 7.5)
     # Metal4 vss rail over the side strips and across the top, tied down every 4 um.
@@ -194,7 +74,7 @@ def draw(ly):
     # ---- XCEX1 (26 x 26 um, top plate g1, bottom plate ls1) left of the stack; its bottom
     # plate reaches ls1's bus by a Metal5 tab over M1 (2.5 um wide, a few mA at most).
     cx, cy = 66.0, 5.0
-    mim(ly, top, cx, cy, 26)
+    lyt.mim(ly, top, cx, cy, 26)
     lyt.box(top, "Metal5", cx + 26, 5.5, m1c + 1.25, 8.0)
     lyt.box(top, "Metal5", m1c - 1.25, 1.0, m1c + 1.25, 8.0)
     lyt.place(top, via("Metal3", "Metal5", 4, 4), m1c, 2.0)
@@ -206,15 +86,15 @@ def draw(ly):
     gy1, gy2 = y1 - h1 - 0.55, y1 - h1 - 0.25
     gxs = 95.0
     lyt.box(top, "Metal1", gxs - 1.7, 1.0, x1 + w1, gy2)
-    g1_cuts = gate_stack(ly, top, gxs, 2.9, 3.4, 3.4)
+    g1_cuts = lyt.gate_stack(ly, top, gxs, 2.9, 3.4, 3.4)
     lyt.box(top, "TopMetal1", cx + 24, 1.0, gxs + 1.7, cy + 2.0)
     # XRB1: rppd w 1 um, l 11.2 um, turned to run along x under XCEX1: vb1 at its left end
     # (port on Metal1 at the bottom edge), g1 at its right end.
-    gate_feed(ly, top, 11.2, 80.0, 1.0, gxs, "vb1")  # body x 68.8..80, y 1..2
+    lyt.gate_feed(ly, top, 11.2, 80.0, 1.0, gxs, "vb1")  # body x 68.8..80, y 1..2
 
     # ---- XCIN: two 58 x 58 um units (top plates rf, bottom plates g1), left column.
-    a = mim(ly, top, 0.6, 5.0, 58)
-    b = mim(ly, top, 0.6, 66.0, 58)
+    a = lyt.mim(ly, top, 0.6, 5.0, 58)
+    b = lyt.mim(ly, top, 0.6, 66.0, 58)
     lyt.box(top, "TopMetal1", 10.0, a[3] - 1.0, 50.0, b[1] + 1.0)     # rf bridge
     lyt.box(top, "Metal5", 10.0, a[3], 50.0, b[1])                   # g1 bridge
     # rf port: a TopMetal1 tab at the left edge (8 um, the chain's signal input).
@@ -234,12 +114,12 @@ def draw(ly):
     sy1, sy2 = y2 + 10.25, y2 + 12.25
     vsx = xr + 3.2
     lyt.box(top, "Metal1", x2, sy1, vsx + 1.7, sy2)
-    m2_cuts = gate_stack(ly, top, vsx, (sy1 + sy2) / 2, 3.4, 3.4)
+    m2_cuts = lyt.gate_stack(ly, top, vsx, (sy1 + sy2) / 2, 3.4, 3.4)
 
     # ---- XCD: two 58 x 58 um units (top plates vdd, bottom plates dd), right column.
     dx = vsx + 4.0
-    c = mim(ly, top, dx, 5.0, 58)
-    d = mim(ly, top, dx, 66.0, 58)
+    c = lyt.mim(ly, top, dx, 5.0, 58)
+    d = lyt.mim(ly, top, dx, 66.0, 58)
     lyt.box(top, "TopMetal1", dx + 10.0, c[3] - 1.0, dx + 50.0, d[1] + 1.0)  # vdd bridge
     lyt.box(top, "Metal5", dx + 10.0, c[3], dx + 50.0, d[1])                # dd bridge
     lyt.box(top, "TopMetal1", vsx - 1.7, (sy1 + sy2) / 2 - 1.7, dx + 1.0,
@@ -261,7 +141,7 @@ def draw(ly):
     # its top plate by a Metal3-TopMetal1 stack, and on to ld1's port at the top edge on
     # TopMetal1 (3 um wide over nothing: little capacitance, the stage's drain current).
     ex, ey = m1c - 9.0, yt2 + 3.0
-    e = mim(ly, top, ex, ey, 18)
+    e = lyt.mim(ly, top, ex, ey, 18)
     for xx in (m1c - 2.0, m1c + 2.0):
         lyt.place(top, via("Metal3", "TopMetal1", 4, 4), xx, (ld1_y1 + ld1_y2) / 2)
     lyt.box(top, "TopMetal1", m1c - 3.0, ld1_y1, m1c + 3.0, ey + 1.0)
@@ -272,14 +152,14 @@ def draw(ly):
     lyt.place(top, via("Metal4", "Metal5", 6, 4), ex + 1.7, (yt1 + yt2) / 2)
 
     # ---- Gate networks as drawn (layout/gatenet.py)
-    row = ROWS["cascode_m1"]
+    row = lyt.ROWS["cascode_m1"]
     xs = [x1 + x for x in row["xs"]]
     gatenet.strapped_device("cascode", "M1", "sg13_lv_nmos", "g1", ("d1", "ls1"), xs,
                             row["contacts"], h1, 0.13, g1_cuts, gy2 - 1.0,
                             shared=[(xs[0] - gxs, gy2 - 1.0)])
-    row = ROWS["cascode_m2"]
+    row = lyt.ROWS["cascode_m2"]
     xs = [x2 + x for x in row["xs"]][::-1]
     gatenet.strapped_device("cascode", "M2", "sg13_hv_nmos", "vdd", ("d1", "ld1"), xs,
-                            row["contacts"], FINGER, 0.45, m2_cuts, sy2 - sy1,
+                            row["contacts"], lyt.FINGER, 0.45, m2_cuts, sy2 - sy1,
                             shared=[(vsx - xs[0], sy2 - sy1)])
     return top

@@ -19,7 +19,6 @@ import klayout.db as db
 
 import lyt
 import gatenet
-from cascode import FINGER, ROWS, finger_cell, fit_via, gate_feed, gate_stack, mim, ptap
 
 
 def trim_strips(ly, cell, keep_drain=None, keep_source=None):
@@ -35,16 +34,16 @@ def trim_strips(ly, cell, keep_drain=None, keep_source=None):
     d = ly.dbu
     m1, m1p, co = (lyt.layer(ly, "Metal1"), lyt.layer(ly, "Metal1", 2), lyt.layer(ly, "Cont"))
     strips = sorted((s for s in cell.shapes(m1).each() if s.is_box()
-                     and abs(s.box.height() * d - FINGER) < 1e-6 and s.box.bottom == 0),
+                     and abs(s.box.height() * d - lyt.FINGER) < 1e-6 and s.box.bottom == 0),
                     key=lambda s: s.box.left)
     for i, s in enumerate(strips):
         keep = keep_drain if i % 2 else keep_source
         if keep is None:
             continue
         x1, x2 = s.box.left, s.box.right
-        lo, hi = ((FINGER - keep) / d, FINGER / d) if i % 2 else (0.0, keep / d)
+        lo, hi = ((lyt.FINGER - keep) / d, lyt.FINGER / d) if i % 2 else (0.0, keep / d)
         kept = []
-        for c in list(cell.shapes(co).each_overlapping(db.Box(x1, 0, x2, round(FINGER / d)))):
+        for c in list(cell.shapes(co).each_overlapping(db.Box(x1, 0, x2, round(lyt.FINGER / d)))):
             b = c.box
             if b.bottom >= lo - 1 and b.top <= hi + 1:
                 kept.append(b)
@@ -55,7 +54,7 @@ def trim_strips(ly, cell, keep_drain=None, keep_source=None):
         if i % 2 == 0:
             y1 = 0
         else:
-            y2 = round(FINGER / d)
+            y2 = round(lyt.FINGER / d)
         for L in (m1, m1p):
             for t in list(cell.shapes(L).each_overlapping(db.Box(x1 + 1, 1, x2 - 1, 2))):
                 if t.is_box() and t.box.left == x1 and t.box.right == x2:
@@ -71,16 +70,16 @@ def draw(ly):
     # down to the ls2 bus at the bottom edge, its even strips (ld2) up into the shared ld2 bus.
     # M3: sg13_hv 60 x 10 um, l 0.45; ls2 bus 4 um of Metal2 + Metal3 (10-20 mA class-B peaks,
     # the shortest run to the ls2 pad); ld2 buses 4 um of Metal1 + Metal2 + Metal3.
-    m3, w3 = finger_cell(ly, "driver_m3", "nmosHV", "600u", "0.45u", 60, top_bus=4.0,
-                         bot_bus=4.0, m2w=0.6)
+    m3, w3 = lyt.finger_cell(ly, "driver_m3", "nmosHV", "600u", "0.45u", 60, top_bus=4.0,
+                             bot_bus=4.0, m2w=0.6)
     # M4: sg13_hv PMOS 120 x 10 um, l 0.4, as two instances of 60 fingers (47 um wide, the width
     # of M3) mirrored about one shared lout bus: lout has one 3 um bus, not two. To keep lout
     # light its drain strips are contacted at the strap end only (Metal1 strips of 6 ohm each,
     # 0.1 ohm in parallel), its Metal2 stubs are 0.3 um (a third of an mA each at the peaks),
     # and the bus sits 1.5 um off the vb4 straps.
     g4 = 1.5
-    m4, w4 = finger_cell(ly, "driver_m4", "pmosHV", "600u", "0.4u", 60, top_bus=3.0,
-                         bot_bus=4.0, m2w=0.3, stub=True, top_gap=g4, strap_w=0.9)
+    m4, w4 = lyt.finger_cell(ly, "driver_m4", "pmosHV", "600u", "0.4u", 60, top_bus=3.0,
+                             bot_bus=4.0, m2w=0.3, stub=True, top_gap=g4, strap_w=0.9)
     # lout's drawn capacitance (under 100 fF with the top's wiring, first-cut review F7) is
     # mostly M4's drain strips beside its source strips (ld2) and gate fingers (vb4) along the
     # 10 um fingers: each drain strip keeps only its top 5 um of contacts (14 of 29), where its
@@ -111,8 +110,8 @@ def draw(ly):
     # ---- Substrate ties (vss) on both sides of M3, joined over M3 on Metal4, and a Metal4 rail
     # along the bottom edge to XRL, XC4 and XRD.
     pl, pr = x3 - 2.3, x3 + w3 + 1.5
-    ptap(ly, top, pl, 5.3, 0.78, 9.7)               # starts over M3's g3 strap exit
-    ptap(ly, top, pr, 0.3, 0.78, 14.7)
+    lyt.ptap(ly, top, pl, 5.3, 0.78, 9.7)               # starts over M3's g3 strap exit
+    lyt.ptap(ly, top, pr, 0.3, 0.78, 14.7)
     for xx in (pl, pr):
         for yy in (7.0, 10.5, 13.5):
             lyt.place(top, via("Metal1", "Metal4", 2, 2), xx + 0.39, yy)
@@ -130,7 +129,7 @@ def draw(ly):
         lyt.box(top, L, jx2 - 0.5, y3 + 0.4, x4 + 0.5, y3 + 4.4)
         lyt.box(top, L, jx2 - 0.5, ld_top1, x4 + 0.5, ld_top2)
     for yy in (2.0, 6.0, 10.0, 14.0, 18.0, 22.0, 26.0, 30.0, 34.0, 38.0, 42.0, 46.0):
-        lyt.place(top, fit_via(ly, "Metal2", "Metal3", 3.5, 3.0), (jx1 + jx2) / 2, yy)
+        lyt.place(top, lyt.fit_via(ly, "Metal2", "Metal3", 3.5, 3.0), (jx1 + jx2) / 2, yy)
     lyt.label(top, "Metal3", (jx1 + jx2) / 2, 0.1, "ld2")
 
     # ---- vb4: both M4 gate straps run left under the ld2 join to a Metal1 riser and a
@@ -143,7 +142,7 @@ def draw(ly):
     lyt.box(top, "Metal1", vx - 1.7, sa1, x4 - 0.3, sb2)
     lyt.box(top, "Metal1", vx, sa1, x4 + 0.5, sa2)
     lyt.box(top, "Metal1", vx, sb1, x4 + 0.5, sb2)
-    vb4_cuts = gate_stack(ly, top, vx, (sa1 + sb2) / 2, 3.4, 3.4)
+    vb4_cuts = lyt.gate_stack(ly, top, vx, (sa1 + sb2) / 2, 3.4, 3.4)
 
     # ---- g3: M3's gate strap runs left to a Metal1-TopMetal1 stack; TopMetal1 onto XCEX2's top
     # plate; XCC's bottom plate joins it through a Metal5-TopMetal1 stack; XRB3 feeds it.
@@ -152,9 +151,9 @@ def draw(ly):
     g1y, g2y = y3 - 10.55, y3 - 10.25
     gx = x3 - 12.0
     lyt.box(top, "Metal1", gx - 1.7, 1.0, x3 + w3, g2y)
-    g3_cuts = gate_stack(ly, top, gx, 2.9, 3.4, 3.4)
+    g3_cuts = lyt.gate_stack(ly, top, gx, 2.9, 3.4, 3.4)
     ex, ey = 60.0, 4.0
-    mim(ly, top, ex, ey, 17)                        # XCEX2: top plate g3, bottom plate ls2
+    lyt.mim(ly, top, ex, ey, 17)                        # XCEX2: top plate g3, bottom plate ls2
     lyt.box(top, "TopMetal1", ex + 15.0, 1.0, gx + 1.7, ey + 3.0)
     # XCEX2's bottom plate to the ls2 bus: a Metal5 tab under the g3 stack's level and over
     # the ld2 join, down onto the bus through a Metal3-Metal5 stack.
@@ -162,7 +161,7 @@ def draw(ly):
     lyt.box(top, "Metal5", mc - 1.5, 1.0, mc + 1.5, 8.0)
     lyt.place(top, via("Metal3", "Metal5", 4, 4), mc, 2.0)
     # XCC: 55 x 55 um, top plate in (port at the left edge), bottom plate g3.
-    cc = mim(ly, top, 0.6, 4.0, 55)
+    cc = lyt.mim(ly, top, 0.6, 4.0, 55)
     lyt.box(top, "TopMetal1", -2.0, 26.0, 3.0, 34.0)
     lyt.label(top, "TopMetal1", -1.8, 30.0, "in")
     lyt.box(top, "Metal5", cc[2], 8.0, 58.5, 16.0)
@@ -171,7 +170,7 @@ def draw(ly):
     lyt.box(top, "TopMetal1", 57.28, 8.5, ex + 2.5, 15.5)
     # XRB3: rppd w 1 um, l 30 um, along x under XCC: vb3 at its left end (port at the bottom
     # edge on Metal1), g3 at its right end, joined to the g3 stack on Metal1.
-    gate_feed(ly, top, 30.0, 45.0, 1.0, gx, "vb3")    # body x 15..45, y 1..2
+    lyt.gate_feed(ly, top, 30.0, 45.0, 1.0, gx, "vb3")    # body x 15..45, y 1..2
 
     # ---- lout: the shared bus runs right to XRL's lout end and a Metal3-TopMetal1 stack onto
     # XC3's top plate; from that plate a 2 um TopMetal1 run to the bottom edge (port).
@@ -181,7 +180,7 @@ def draw(ly):
     lyt.box(top, "Metal3", lx - 0.5, lo1, cx3 - 3.0, lo2)
     lyt.place(top, via("Metal3", "TopMetal1", 2, 4), cx3 - 4.2, (lo1 + lo2) / 2)
     lyt.box(top, "TopMetal1", cx3 - 5.02, lo1 - 0.2, cx3 + 2.5, lo2 + 0.2)
-    c3 = mim(ly, top, cx3, 14.0, 36.5)
+    c3 = lyt.mim(ly, top, cx3, 14.0, 36.5)
     lyt.box(top, "TopMetal1", cx3 + 17.25, 0.0, cx3 + 19.25, c3[1] + 2.5)
     lyt.label(top, "TopMetal1", cx3 + 18.25, 0.1, "lout")
     # XRL: rppd w 10 um, l 8.5 um, turned to run along x under the lout bus: lout at its left
@@ -200,7 +199,7 @@ def draw(ly):
     # XC4: 14 x 14 um, top plate rfout (joined to XC3's bottom plate, port at the bottom edge),
     # bottom plate vss (down to the Metal4 rail).
     c4x = c3[2] + 5.0
-    c4 = mim(ly, top, c4x, 14.0, 14)
+    c4 = lyt.mim(ly, top, c4x, 14.0, 14)
     lyt.box(top, "Metal5", c3[2], 18.0, c4x - 1.9, 26.0)
     for yy in (19.5, 22.0, 24.5):                   # TopMetal1 1.64 um off XC3's top plate
         lyt.place(top, via("Metal5", "TopMetal1"), c4x - 2.3, yy)
@@ -217,7 +216,7 @@ def draw(ly):
 
     # ---- Top band: XCB4 (top plates vb4) and XCD (top plates vdd), 58 x 58 um units in a row.
     yt = ld_top2 + 12.0
-    units = [mim(ly, top, 0.6 + 62.0 * i, yt, 58) for i in range(4)]
+    units = [lyt.mim(ly, top, 0.6 + 62.0 * i, yt, 58) for i in range(4)]
     b4a, b4b, cda, cdb = units
     for p, q in ((b4a, b4b), (cda, cdb)):
         lyt.box(top, "TopMetal1", p[2] - 2.5, yt + 10.0, q[0] + 2.5, yt + 48.0)   # top plates
@@ -247,21 +246,21 @@ def draw(ly):
     lyt.box(top, "Metal4", rdx + 14.0, 0.0, rdx + 16.38, rdy - 1.0)
     lyt.box(top, "Metal4", c4x + 10.0, 0.0, rdx + 16.38, 1.5)
     # ptap1 next to XRD (its bulk is the substrate) on the same vss rail.
-    ptap(ly, top, rdx + 17.5, 1.0, 0.78, rdy - 2.0)
+    lyt.ptap(ly, top, rdx + 17.5, 1.0, 0.78, rdy - 2.0)
     for yy in range(3, int(rdy) - 2, 6):
         lyt.place(top, via("Metal1", "Metal4", 2, 2), rdx + 17.89, yy)
     lyt.box(top, "Metal4", rdx + 16.0, 0.0, rdx + 18.9, rdy - 1.0)
 
     # ---- Gate networks as drawn (layout/gatenet.py)
-    row = ROWS["driver_m3"]
+    row = lyt.ROWS["driver_m3"]
     xs = [x3 + x for x in row["xs"]]
     gatenet.strapped_device("driver", "M3", "sg13_hv_nmos", "g3", ("ld2", "ls2"), xs,
-                            row["contacts"], FINGER, 0.45, g3_cuts, g2y - 1.0,
+                            row["contacts"], lyt.FINGER, 0.45, g3_cuts, g2y - 1.0,
                             shared=[(xs[0] - gx, g2y - 1.0)])
-    row = ROWS["driver_m4"]
+    row = lyt.ROWS["driver_m4"]
     xs = [x4 + x for x in row["xs"]]
     gatenet.strapped_device("driver", "M4", "sg13_hv_pmos", "vb4", ("ld2", "lout"), xs,
-                            row["contacts"], FINGER, 0.4, vb4_cuts, row["strap_w"],
+                            row["contacts"], lyt.FINGER, 0.4, vb4_cuts, row["strap_w"],
                             shared=[(x4 - 0.3 - vx, sb2 - sa1)],
                             per_row=[(xs[0] - x4 + 0.3, row["strap_w"])], rows=("a", "b"))
     return top

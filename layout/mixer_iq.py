@@ -164,13 +164,12 @@ def draw(ly):
 
     # ---- substrate ring: ptap1 bars round the row, tied to vss ------------------------------
     ring_lo, ring_hi = -2.2, ACT_H + 2.2
-    side = lyt.device(ly, "ptap1", w="1u", l="%gu" % round(ring_hi - ring_lo, 3))
+    side_h = round(ring_hi - ring_lo, 3)
     bar_len = round(2 * X_RING, 3)
-    bar = lyt.device(ly, "ptap1", w="%gu" % bar_len, l="1u")
-    lyt.place(top, side, -X_RING - 1.0, ring_lo)
-    lyt.place(top, side, X_RING, ring_lo)
-    lyt.place(top, bar, -X_RING, ring_lo)
-    lyt.place(top, bar, -X_RING, ring_hi - 1.0)
+    lyt.ptap(ly, top, -X_RING - 1.0, ring_lo, 1, side_h)
+    lyt.ptap(ly, top, X_RING, ring_lo, 1, side_h)
+    lyt.ptap(ly, top, -X_RING, ring_lo, bar_len, 1)
+    lyt.ptap(ly, top, -X_RING, ring_hi - 1.0, bar_len, 1)
     for sx in (-1, 1):                      # Metal1 corners join the bars' Metal1
         for y1 in (ring_lo, ring_hi - 1.0):
             x_in = sx * (X_RING + 1.0)
@@ -211,12 +210,11 @@ def draw(ly):
     via("Metal4", "TopMetal1", 2, 2, 0, y_cold_via)
 
     # ---- cold MIM: four 58 x 58 um units in 2 x 2 ------------------------------------------
-    cold = lyt.device(ly, "cmim", w="%gu" % COLD_CAP, l="%gu" % COLD_CAP)
     xs = (-COLD_GAP / 2 - COLD_CAP, COLD_GAP / 2)
     ys = (COLD_TOP - COLD_CAP, COLD_TOP - 2 * COLD_CAP - COLD_GAP)
     for x in xs:
         for y in ys:
-            lyt.place(top, cold, x, y)
+            lyt.mim(ly, top, x, y, COLD_CAP)
     y_bot = COLD_TOP - 2 * COLD_CAP - COLD_GAP
     x_half = COLD_CAP + COLD_GAP / 2
     # Bottom plates (vss) joined into one Metal5 plane; top plates (cold) by a TopMetal1 cross
@@ -249,7 +247,6 @@ def draw(ly):
         via("Metal4", "Metal5", 1, 2, x, COLD_TOP - 0.4)
 
     # ---- LO coupling MIMs, feeds, gate-feed rppds ------------------------------------------
-    locap = lyt.device(ly, "cmim", w="%gu" % LO_CAP, l="%gu" % LO_CAP)
     rg = lyt.device(ly, "rppd", w="1u", l="38u")
     x_out = X_LOCAP + LO_CAP            # outer edge of a coupling MIM
     x_rg = x_out + 2.0                  # gate-feed rppd (1 um wide) outside it
@@ -262,7 +259,7 @@ def draw(ly):
         ybase = YC + 1.0 if upper else YC - 1.0 - LO_CAP     # MIM bottom edge
         xin = sx * X_LOCAP
         xcap = xin if sx > 0 else xin - LO_CAP
-        lyt.place(top, locap, xcap, ybase)
+        lyt.mim(ly, top, xcap, ybase, LO_CAP)
         # Feed: Metal3 from the track end to a Metal5 tab on the bottom plate.
         x_tab = sx * (X_LOCAP - 2.0)
         B("Metal3", sx * X_TRK, yf - LO_W / 2, x_tab + sx * 0.5, yf + LO_W / 2)
