@@ -8,12 +8,14 @@
 * 48 um (6 x 8 um) at l 0.5 um, wide for a low V_SG. Mirror outputs use the same 8 um finger.
 XMP1 ng pg vdd vdd sg13_hv_pmos w=48u l=0.5u ng=6
 XMP2 pg pg vdd vdd sg13_hv_pmos w=48u l=0.5u ng=6
-* MN2 is four times MN1. Both are sg13_hv, which leaks far less than sg13_lv at V_GS = 0, so
-* only the start-up takes the loop out of its zero state.
-XMN1 ng ng vss vss sg13_hv_nmos w=8u l=1u ng=2
-XMN2 pg ng sr vss sg13_hv_nmos w=32u l=1u ng=8
-* 7.2 kohm rppd (w 2 um, l 55.5 um, 27.75 squares) sets I_ref, trimmed for MP1's lower V_SD
-XRB sr vss vss rppd w=2u l=55.5u
+* MN2 is eight times MN1, which puts 111 mV across RB at typical (87 mV at slow_cold). Both
+* are sg13_hv, which leaks far less than sg13_lv at V_GS = 0, so only the start-up takes the
+* loop out of its zero state.
+* 32 um2 at l 2 um, for a small V_T offset against the 111 mV
+XMN1 ng ng vss vss sg13_hv_nmos w=16u l=2u ng=2
+XMN2 pg ng sr vss sg13_hv_nmos w=128u l=2u ng=16
+* 10.4 kohm rppd (w 2 um, l 80 um, 40 squares) sets I_ref, 10.7 uA at typical
+XRB sr vss vss rppd w=2u l=80u
 * 2 pF (36 x 36 um) holds pg to vdd, so a supply step does not start the mirror by itself
 XCPG pg vdd cap_cmim w=36u l=36u
 
@@ -21,37 +23,37 @@ XCPG pg vdd cap_cmim w=36u l=36u
 * Weak always-on pull-up of sn, 0.3 um at l 20 um
 XMPU sn vss vdd vdd sg13_hv_pmos w=0.3u l=20u
 * Half of MN1, holds sn at vss once the core runs
-XMPD sn ng vss vss sg13_hv_nmos w=4u l=1u
+XMPD sn ng vss vss sg13_hv_nmos w=8u l=2u
 * Pulls pg low while sn is high, which starts the mirror
 XMNS pg sn vss vss sg13_hv_nmos w=1u l=0.45u
 
 * vb1, replica of M1
-* 18 x 8 um, three times MP2
-XMPB1 vb1 pg vdd vdd sg13_hv_pmos w=144u l=0.5u ng=18
-* One 5.9 um finger at l 0.13 um, 1:41 of M1 by width
-* M1's 5 um fingers carry less current per um than this wider finger, so the width comes from
-* simulation, not from the ratio.
-XMR1 xr1 vb1 vss vss sg13_lv_nmos w=5.9u l=0.13u
-* 10 um copy of the cascode M2, gate at vdd, holds MR1's drain at M1's drain voltage
+* 58 x 8 um, 9.7 times MP2, for MR1's 107 uA at typical
+XMPB1 vb1 pg vdd vdd sg13_hv_pmos w=464u l=0.5u ng=58
+* Four of M1's own 5 um fingers at l 0.13 um, 1:12 of M1
+* One finger would hold a V_T offset of 4.5 mV (sigma), which near weak inversion moves M1's
+* current by 13 %. Four fingers halve it.
+XMR1 xr1 vb1 vss vss sg13_lv_nmos w=20u l=0.13u ng=4
+* Four of M2's 10 um fingers, gate at vdd, hold MR1's drain at M1's drain voltage
 * Keep it at M2's current density, because at l 0.13 um DIBL makes the M1 to MR1 ratio
 * follow V_DS.
-XMR2 vb1 vdd xr1 vss sg13_hv_nmos w=10u l=0.45u
+XMR2 vb1 vdd xr1 vss sg13_hv_nmos w=40u l=0.45u ng=4
 * 2 pF (36 x 36 um), 87 ohm at 916 MHz against the cascode's 3 kohm gate feed
 XCB1 vb1 vss cap_cmim w=36u l=36u
 
 * vb3, replica of M3
-* 12 x 8 um, twice MP2
-XMPB3 vb3 pg vdd vdd sg13_hv_pmos w=96u l=0.5u ng=12
-* One 10.9 um finger at l 0.45 um, 1:55 of M3 by width
-XMR3 vb3 vb3 vss vss sg13_hv_nmos w=10.9u l=0.45u
+* 33 x 8 um, 5.5 times MP2, for MR3's 67 uA at typical
+XMPB3 vb3 pg vdd vdd sg13_hv_pmos w=264u l=0.5u ng=33
+* Three of M3's own 10 um fingers at l 0.45 um, 1:20 of M3
+XMR3 vb3 vb3 vss vss sg13_hv_nmos w=30u l=0.45u ng=3
 * 2 pF (36 x 36 um), 87 ohm at 916 MHz against the driver's 8 kohm gate feed
 XCB3 vb3 vss cap_cmim w=36u l=36u
 
 * vb4, replica of M4
 * MR4 hangs from vdd, where M4's source ld2 sits through L2. vb4's 10 pF to vdd is in the
 * driver.
-* 4 x 5 um at l 1 um, 2.5 times MN1
-XMNB4 vb4 ng vss vss sg13_hv_nmos w=20u l=1u ng=4
+* 4 x 10 um at l 2 um, 2.5 times MN1
+XMNB4 vb4 ng vss vss sg13_hv_nmos w=40u l=2u ng=4
 * 4 x 6.25 um at l 0.4 um, 1:48 of M4 by width
 XMR4 vb4 vb4 vdd vdd sg13_hv_pmos w=25u l=0.4u ng=4
 
@@ -61,7 +63,7 @@ XMPRL vrep pg vdd vdd sg13_hv_pmos w=25.2u l=0.5u ng=3
 * Switch replica, 1.5 um at l 0.13 um, source at bbcm, so vrep is bbcm plus a switch's V_GS
 XMRL vrep vrep bbcm vss sg13_lv_nmos w=1.5u l=0.13u
 * Half of MN1, takes the replica's current back out of the bbcm sense node
-XMNCM bbcm ng vss vss sg13_hv_nmos w=4u l=1u
+XMNCM bbcm ng vss vss sg13_hv_nmos w=8u l=2u
 * 0.15 pF (10 x 10 um), a pole near 100 MHz with the replica's 1/gm, keeps LO pick-up off the
 * buffer's input
 XCRL vrep vss cap_cmim w=10u l=10u
@@ -70,7 +72,7 @@ XCRL vrep vss cap_cmim w=10u l=10u
 * The pair is sg13_hv because a and y rise to vdd while the tail is off. vlob drives the diode
 * side and vrep the output side, which makes the loop through MO negative.
 * Tail, half of MN1
-XMAT ta ng vss vss sg13_hv_nmos w=4u l=1u
+XMAT ta ng vss vss sg13_hv_nmos w=8u l=2u
 * 20 um at l 1 um, weak inversion for the least V_GS and the most tail headroom
 XMA1 a vlob ta vss sg13_hv_nmos w=20u l=1u ng=2
 XMA2 y vrep ta vss sg13_hv_nmos w=20u l=1u ng=2
@@ -88,7 +90,7 @@ XMO xo y vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6
 * microseconds.
 XMSW vlob vss xo xo sg13_hv_pmos w=40u l=0.4u ng=4
 * Three times MN1
-XMS vlob ng vss vss sg13_hv_nmos w=24u l=1u ng=6
+XMS vlob ng vss vss sg13_hv_nmos w=48u l=2u ng=6
 *
 * Miller compensation
 * 1.35 pF (30 x 30 um) with 5.2 kohm (w 1 um, l 20 um) against the right-half-plane zero

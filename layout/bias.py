@@ -2,12 +2,13 @@
 
 Floor plan, bottom to top (x to the right, um):
   bottom caps CBL, CRL (merged vss bottom plates), CC with RZ beside it
-  RB (rppd w 2, l 55.5) lying along the vss rail
+  RB (rppd w 2, l 80) lying along the vss rail
   vss rail (Metal1 on a ptap1 strip)
-  NMOS row: MN2 MN2 MN1 MN2 MN2 common-centroid, the ng mirrors, MNS, MR3, MR2, the MA1/MA2
-            pair (one ABBA device), then the sg13_lv MR1 and MRL out of the thick oxide
+  NMOS row: MN2 x4, MN1, MN2 x4 common-centroid, the ng mirrors, MNS, the MA1/MA2 pair (one
+            ABBA device), MR3, MR2, then the sg13_lv MR1 (one 4-finger device) and MRL out of
+            the thick oxide
   channel: one horizontal Metal3 track a net, fed by Metal2 drops from both rows
-  PMOS row: the mirror (MP1, MP2, MPB1, MPB3 as one 42-finger device of 8 um fingers with its
+  PMOS row: the mirror (MP1, MP2, MPB1, MPB3 as one 103-finger device of 8 um fingers with its
             drains assigned), MPRL, MR4, MPU in one vdd n-well; MA3, MA4, MO in an sg13_lv
             n-well; MSW in its own n-well on xo
   vdd rail (Metal1 on an ntap1 strip in each vdd well)
@@ -171,35 +172,38 @@ def _draw(ly, top, dx):
     N = Row(top, "N", "vss", VSS_Y, dx)
 
     # ---------------- PMOS row ----------------
-    # The mirror: MP1 (A, ng), MP2 (B, pg), MPB1 (vb1, 18 fingers), MPB3 (vb3, 12) as one
-    # pmosHV of 42 fingers of 8 um, l 0.5 um; each drain strip serves two fingers. Drain order:
-    # MPB1/MPB3 alternate on both flanks, A B B X A A B in the middle (X an MPB1 strip): MP1
-    # and MP2 have one centroid, at the row's centre.
-    side = ["vb1", "vb3", "vb1", "vb3", "vb1", "vb3", "vb1"]
-    drains = side + ["ng", "pg", "pg", "vb1", "ng", "ng", "pg"] + side[::-1]
-    strips = [d for dr in drains for d in ("vdd", dr)] + ["vdd"]
-    mir = P.mos("pmosHV", 3.0, strips, w="336u", l="0.5u", ng=42)
+    # The mirror: MP1 (A, ng), MP2 (B, pg), MPB1 (M, vb1, 58 fingers), MPB3 (T, vb3, 33) as one
+    # pmosHV of 103 fingers of 8 um, l 0.5 um. Each drain strip serves two fingers, except the
+    # last one (T), which serves the odd finger of MPB3 at the right end. A B B M A A B in the
+    # middle; MPB1 and MPB3 spread over both flanks, the right flank's T strips one strip nearer
+    # the middle than the left's mirror image, against that odd finger. Centroids, counted in
+    # fingers from the left (the device's centre at 51): MP1 and MP2 50.5, MPB1 51.05, MPB3
+    # 51.09.
+    order = "MTMMTMTMMTMMTMMTMTMMTM" + "ABBMAAB" + "TMMTMTMMTMMTMMTMTMMTMM" + "T"
+    net = {"A": "ng", "B": "pg", "M": "vb1", "T": "vb3"}
+    strips = [d for k in order for d in ("vdd", net[k])]
+    mir = P.mos("pmosHV", 3.0, strips, w="824u", l="0.5u", ng=103)
     # MPRL: three 8.4 um fingers (half of MP2, widened 5 %), beside the mirror on the same gate
-    mprl = P.mos("pmosHV", 41.1, ["vdd", "vrep", "vdd", "vrep"], w="25.2u", l="0.5u", ng=3)
+    mprl = P.mos("pmosHV", 94.78, ["vdd", "vrep", "vdd", "vrep"], w="25.2u", l="0.5u", ng=3)
     P.strap([mir, mprl], "pg")
-    mr4 = P.mos("pmosHV", 46.2, ["vdd", "vb4", "vdd", "vb4", "vdd"], w="25u", l="0.4u", ng=4)
+    mr4 = P.mos("pmosHV", 99.88, ["vdd", "vb4", "vdd", "vb4", "vdd"], w="25u", l="0.4u", ng=4)
     P.strap([mr4], "vb4")
     # MPU: the 20 um long, 0.3 um wide pull-up lies along the row
-    mpu = P.mos("pmosHV", 51.8, ["vdd", "sn"], w="0.3u", l="20u")
+    mpu = P.mos("pmosHV", 105.48, ["vdd", "sn"], w="0.3u", l="20u")
     P.strap([mpu], "vss")
-    hv_p = (2.0, 74.2)
+    hv_p = (2.0, 127.88)
     # sg13_lv PMOS, in their own vdd n-well, 2.6 um clear of the thick oxide
-    ma3 = P.mos("pmos", 76.8, ["vdd", "a"], w="4u", l="0.5u")
-    ma4 = P.mos("pmos", 79.6, ["vdd", "y"], w="4u", l="0.5u")
+    ma3 = P.mos("pmos", 130.48, ["vdd", "a"], w="4u", l="0.5u")
+    ma4 = P.mos("pmos", 133.28, ["vdd", "y"], w="4u", l="0.5u")
     P.strap([ma3, ma4], "a")
-    mo = P.mos("pmos", 82.4, ["vdd", "xo"] * 3 + ["vdd"], w="48u", l="0.5u", ng=6)
+    mo = P.mos("pmos", 136.08, ["vdd", "xo"] * 3 + ["vdd"], w="48u", l="0.5u", ng=6)
     P.strap([mo], "y")
-    lv_p = (75.8, 90.0)
+    lv_p = (129.48, 143.68)
     # MSW: its own n-well on xo (NW.b1 1.8 um from the vdd wells), sources on a local xo rail
-    msw = P.mos("pmosHV", 94.2, ["xo", "vlob"] * 2 + ["xo"], rail=("xo", VDD_Y), w="40u",
+    msw = P.mos("pmosHV", 147.88, ["xo", "vlob"] * 2 + ["xo"], rail=("xo", VDD_Y), w="40u",
                 l="0.4u", ng=4)
     xmsw = P.strap([msw], "vss")
-    sw_p = (92.6, 100.0)
+    sw_p = (146.28, 153.68)
     ly_ = top.layout()
     for (x1, x2), tgo in ((hv_p, True), (lv_p, False), (sw_p, True)):
         box(top, "NWell", x1, P_BOT - 1.0, x2, VDD_Y + RAIL_W + 0.5)
@@ -218,42 +222,46 @@ def _draw(ly, top, dx):
     P.drops.append(("vdd", 0.5, VDD_Y + 0.5))
 
     # ---------------- NMOS row ----------------
-    # MN1 (A) and MN2 (B) in units of two 4 um fingers, l 1 um: B B A B B, one centroid.
+    # MN1 (A) and MN2 (B) in units of two 8 um fingers, l 2 um: B B B B A B B B B, one
+    # centroid.
     units = []
-    for i, u in enumerate("BBABB"):
+    for i, u in enumerate("BBBBABBBB"):
         s = ["sr", "pg", "sr"] if u == "B" else ["vss", "ng", "vss"]
-        units.append(N.mos("nmosHV", 3.0 + 3.76 * i, s, w="8u", l="1u", ng=2))
+        units.append(N.mos("nmosHV", 3.0 + 5.76 * i, s, w="16u", l="2u", ng=2))
     # the ng mirrors beside the core, on its gate strap
-    mnb4 = N.mos("nmosHV", 21.8, ["vss", "vb4"] * 2 + ["vss"], w="20u", l="1u", ng=4)
-    ms = N.mos("nmosHV", 28.3, ["vss", "vlob"] * 3 + ["vss"], w="24u", l="1u", ng=6)
-    mncm = N.mos("nmosHV", 37.6, ["vss", "bbcm"], w="4u", l="1u")
-    mat = N.mos("nmosHV", 40.0, ["vss", "ta"], w="4u", l="1u")
-    mpd = N.mos("nmosHV", 42.4, ["vss", "sn"], w="4u", l="1u")
+    mnb4 = N.mos("nmosHV", 54.84, ["vss", "vb4"] * 2 + ["vss"], w="40u", l="2u", ng=4)
+    ms = N.mos("nmosHV", 65.34, ["vss", "vlob"] * 3 + ["vss"], w="48u", l="2u", ng=6)
+    mncm = N.mos("nmosHV", 80.64, ["vss", "bbcm"], w="8u", l="2u")
+    mat = N.mos("nmosHV", 84.04, ["vss", "ta"], w="8u", l="2u")
+    mpd = N.mos("nmosHV", 87.44, ["vss", "sn"], w="8u", l="2u")
     N.strap(units + [mnb4, ms, mncm, mat, mpd], "ng")
-    mns = N.mos("nmosHV", 46.0, ["vss", "pg"], w="1u", l="0.45u")
+    mns = N.mos("nmosHV", 92.0, ["vss", "pg"], w="1u", l="0.45u")
     N.strap([mns], "sn")
-    mr3 = N.mos("nmosHV", 48.8, ["vss", "vb3"], w="10.9u", l="0.45u")
-    N.strap([mr3], "vb3")
-    mr2 = N.mos("nmosHV", 51.6, ["xr1", "vb1"], w="10u", l="0.45u")
-    N.strap([mr2], "vdd")
     # MA1/MA2: one device of four 10 um fingers, ABBA: strips a ta y ta a. The outer fingers
     # (MA1, vlob) join under the Activ, the inner ones (MA2, vrep) above it, whose contact sits
     # over the second finger (0.45 um of Metal2 from the strips' drops either side).
-    ma = N.mos("nmosHV", 54.6, ["a", "ta", "y", "ta", "a"], w="40u", l="1u", ng=4)
+    ma = N.mos("nmosHV", 95.0, ["a", "ta", "y", "ta", "a"], w="40u", l="1u", ng=4)
     N.strap([ma], "vlob", fingers=[0, 3], far=True)
     g1, g2 = ma["gates"][1], ma["gates"][2]
     box(top, "GatPoly", g1[0], N_TOP + 0.16, g2[1], N_TOP + 0.62)
     xc = (g1[0] + g1[1]) / 2
     stack(top, xc, N_TOP + 0.39, "GatPoly", "Metal2")
     N.drops.append(("vrep", xc, N_TOP + 0.39))
-    hv_n = (2.2 + dx, 61.9 + dx)
+    # MR3, MR2 and MR1 keep their vb1 and vb3 drops under MPU's body: a PMOS drop of a net
+    # whose track lies below theirs (vb4, pg) over one of them would leave no track order.
+    mr3 = N.mos("nmosHV", 104.6, ["vss", "vb3", "vss", "vb3"], w="30u", l="0.45u", ng=3)
+    N.strap([mr3], "vb3")
+    mr2 = N.mos("nmosHV", 109.1, ["xr1", "vb1", "xr1", "vb1", "xr1"], w="40u", l="0.45u",
+                ng=4)
+    N.strap([mr2], "vdd")
+    hv_n = (2.2 + dx, 114.7 + dx)
     box(top, "ThickGateOx", hv_n[0], N_TOP - 10.0 - 1.0, hv_n[1], N_TOP + 0.9)
-    # sg13_lv NMOS, 2.1 um clear of the thick oxide
-    mr1 = N.mos("nmos", 64.0, ["vss", "xr1"], w="5.9u", l="0.13u")
+    # sg13_lv NMOS, 2.1 um clear of the thick oxide; MR1's four fingers are one device
+    mr1 = N.mos("nmos", 116.8, ["vss", "xr1", "vss", "xr1", "vss"], w="20u", l="0.13u", ng=4)
     N.strap([mr1], "vb1")
-    mrl = N.mos("nmos", 66.6, ["bbcm", "vrep"], w="1.5u", l="0.13u")
+    mrl = N.mos("nmos", 121.0, ["bbcm", "vrep"], w="1.5u", l="0.13u")
     N.strap([mrl], "vrep")
-    xr_n = 70.0
+    xr_n = 124.4
     t = device(ly_, "ptap1", w="1u", l="%gu" % (xr_n - 0.6))
     place(top, t, xr_n, VSS_Y, rot=90)
     box(top, "Metal1", 0.0, VSS_Y, xr_n, VSS_Y + RAIL_W)                  # vss rail
@@ -262,11 +270,11 @@ def _draw(ly, top, dx):
 
     # ---------------- resistors and caps ----------------
     T, B = [], []          # Metal4 drops from above (top caps) and below
-    # RB: w 2 um, l 55.5 um (27.75 squares, 7.2 kohm), straight along the vss rail, 1 um under
-    # it; its right end is vss, its left end sr.
-    rb = device(ly_, "rppd", w="2u", l="55.5u")
-    place(top, rb, 60.0, -3.0, rot=90)
-    box(top, "Metal1", 60.13, -1.5, 60.43, VSS_Y + 0.2)
+    # RB: w 2 um, l 80 um (40 squares, 10.4 kohm), straight along the vss rail, 1 um under it;
+    # its right end is vss, its left end sr.
+    rb = device(ly_, "rppd", w="2u", l="80u")
+    place(top, rb, 84.5, -3.0, rot=90)
+    box(top, "Metal1", 84.63, -1.5, 84.93, VSS_Y + 0.2)
     stack(top, 4.22, -2.0, "Metal1", "Metal4")
     B.append(("sr", 4.22, -2.0))
     # Top caps: CPG 36 x 36 (pg over vdd), CB1 and CB3 36 x 36 (vb1, vb3 over vss). Caps on one
@@ -298,8 +306,19 @@ def _draw(ly, top, dx):
     xs = {}
     for net, x, y in P.drops + N.drops:
         box(top, "Metal2", x - 0.1, min(y, ty[net]), x + 0.1, max(y, ty[net]))
-        place(top, via(ly_, "Metal2", "Metal3"), x, ty[net])
         xs.setdefault(net, []).append(x)
+    # A PMOS and an NMOS drop of one net that meet their track under 0.6 um apart share one
+    # via, with a Metal2 bar between them: two vias there break V2.b and their pads M2.b.
+    shared = set()
+    for net, x, _ in N.drops:
+        for i, (n, xp, _) in enumerate(P.drops):
+            if n == net and abs(xp - x) < 0.6:
+                y = ty[net]
+                box(top, "Metal2", min(x, xp) - 0.1, y - 0.2, max(x, xp) + 0.1, y + 0.2)
+                shared.add(i)
+    for i, (net, x, _) in enumerate(P.drops + N.drops):
+        if i not in shared:
+            place(top, via(ly_, "Metal2", "Metal3"), x, ty[net])
     for net, x, y in T + B:
         assert net in ty, net
         box(top, "Metal4", x - 0.15, min(y, ty[net]), x + 0.15, max(y, ty[net]))
