@@ -10,6 +10,7 @@
 #   make extracted  the kit's extraction of each drawn cell (build/extracted/CELL.spice, by
 #               `signoff extract`) and its fingers merged (build/merged/CELL.spice), the
 #               netlist that every configuration simulates
+#   make top-wires  benches/lib/top_wires.sp (the top's wiring between the leaves) from them
 #   make crossed the crossed corners (records/crossed.toml), outside CI: doc/corners.rst
 #   make p1db, make corners5, make datasheet   records too long for CI, into records/ (the
 #               full P1dB sweep; every row at two more corners; the datasheet's curves and
@@ -22,7 +23,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= fn
 CORNER ?= typical
 
-.PHONY: run test pytest signoff pending sim layout extracted crossed p1db corners5 datasheet
+.PHONY: run test pytest signoff pending sim layout extracted top-wires crossed p1db corners5 datasheet
 
 # The main job: the core drawn and extracted, then the whole front end simulated at typical
 # from power-up (the fn bench), a line of progress every 30 s, and its figures as a table.
@@ -95,6 +96,12 @@ build/merged/arbtx915.spice: build/layout/arbtx915.gds cells/arbtx915.sp \
   $(LEAF_CELLS:%=cells/%.sp) $(LEAF_CELLS:%=build/layout/%.gds) layout/merge_fingers.py
 	$(call extract-cell,arbtx915,core,== extracting the core (build/merged/arbtx915.spice))
 
+# The drawn top's wiring between the leaves, as loads for the benches that simulate the leaves
+# under the schematic top: benches/lib/top_wires.sp, generated from the extracted top and
+# leaves. Run it after a drawing changes and commit the file.
+top-wires: extracted
+	$(PYTHON) layout/top_wires.py build/merged benches/lib/top_wires.sp
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -160,6 +167,15 @@ datasheet: $(RECORD_DEPS)
 	  --out build/datasheet; \
 	  s=$$?; $(PYTHON) -m arbtx915.records datasheet build/datasheet records/datasheet || s=1; \
 	  $(PYTHON) doc/plots.py || s=1; exit $$s
+
+# The board's part tolerance: gain and S22 with each off-chip inductor 2 % and 5 % off its value,
+# one at a time, and with the inductors' Q moved (records/tolerance.toml), into
+# records/tolerance/. JOBS=N runs N simulations at once (signoff's -j).
+.PHONY: tolerance
+tolerance: $(RECORD_DEPS)
+	@set +e; export RECORD_COMMIT="$(RECORD_COMMIT)"; signoff sim records/tolerance.toml gain sp --samples 0 \
+	  $(if $(JOBS),-j $(JOBS)) --out build/tolerance; \
+	  s=$$?; $(PYTHON) -m arbtx915.records tolerance build/tolerance records/tolerance || s=1; exit $$s
 
 # Crossed corners (process, supply, temperature and the passives apart), outside CI.
 CROSSED := ss_hot_low,ff_hot_low,ff_cold_high,ss_bcs,ff_wcs

@@ -84,8 +84,17 @@ def _lib_params(name, keys, root="."):
 
 
 def channel(root="."):
-    """(f_lo, f_bb) in Hz from benches/lib/channel.sp, the one place that sets them."""
+    """(f_lo, f_bb) in Hz: benches/lib/channel.sp's, or a row's at values (SIGNOFF_F_LO,
+    SIGNOFF_F_BB). A plain deck runs at the at values too, as signoff repeats them after the
+    deck; a command deck must write them itself (frontend_deck does)."""
     vals, path = _lib_params("channel.sp", ("f_lo", "f_bb"), root)
+    for k in ("f_lo", "f_bb"):
+        at = os.environ.get("SIGNOFF_" + k.upper())
+        if at:
+            try:
+                vals[k] = float(at)
+            except ValueError:
+                raise BenchError("SIGNOFF_%s = %r is not a number" % (k.upper(), at))
     if not (vals["f_lo"] > 0 and vals["f_bb"] > 0):
         raise BenchError("%s: f_lo and f_bb must be positive" % path)
     return vals["f_lo"], vals["f_bb"]
@@ -98,6 +107,24 @@ def drive_params(root="."):
         raise BenchError("%s gives full scale %.4g V, not the specification's %.3g V"
                          % (path, vals["a_full"], FULL_SCALE))
     return vals
+
+
+def lo_amp(root="."):
+    """The LO's open-circuit peak a leg (V): benches/lib/drive.sp's lo_amp, or a row's at value
+    (SIGNOFF_LO_AMP). The header that signoff gives a command bench sets the at value ahead of
+    the bench's own lines, where a .param of the bench would win, so every command deck writes
+    this value itself."""
+    vals, path = _lib_params("drive.sp", ("lo_amp",), root)
+    value = vals["lo_amp"]
+    at = os.environ.get("SIGNOFF_LO_AMP")
+    if at:
+        try:
+            value = float(at)
+        except ValueError:
+            raise BenchError("SIGNOFF_LO_AMP = %r is not a number" % at)
+    if not value > 0:
+        raise BenchError("lo_amp %.4g V (%s or SIGNOFF_LO_AMP) is not positive" % (value, path))
+    return value
 
 
 def spice_options(config=CONFIG):
@@ -124,21 +151,18 @@ def bias_hints(prefix):
 
 def frontend_deck(title, a_leg, saves, control, t_on="0", v_start="{vdd}", t_ramp="1n",
                   dc_baseband=False, chan=None, options=""):
-    """A deck of the whole front end from benches/lib/frontend.sp, at the channel of
-    benches/lib/channel.sp or at chan = (f_lo, f_bb); with dc_baseband the baseband sits at a
+    """A deck of the whole front end from benches/lib/frontend.sp, at channel() (the
+    channel file's or a row's) or at chan = (f_lo, f_bb); with dc_baseband the baseband sits at a
     DC offset (I = a_leg, Q = 0: the same envelope as the tone, with the LO's harmonics the
     only lines made). options, if given, follow the configuration's [spice] options and
     override them for this deck."""
     root = os.getcwd()
     # A power-up from zero supply starts from the all-zero operating point, with no hints.
     hints = [] if v_start == "0" else bias_hints("xdut.")
-    if dc_baseband:
-        f_lo, _ = chan or channel(root)
-        freq = [".param f_lo = %.12g" % f_lo, ".param f_bb = 0"]
-    elif chan:
-        freq = [".param f_lo = %.12g" % chan[0], ".param f_bb = %.12g" % chan[1]]
-    else:
-        freq = [".include %s/benches/lib/channel.sp" % root]
+    # The channel as values, not channel.sp: after signoff's header the file would win over a
+    # row's at values.
+    f_lo, f_bb = chan or channel(root)
+    freq = [".param f_lo = %.12g" % f_lo, ".param f_bb = %.12g" % (0 if dc_baseband else f_bb)]
     return "\n".join([
         "arbtx915 %s" % title,
         ".include %s" % _env("SIGNOFF_HEADER"),
@@ -146,7 +170,7 @@ def frontend_deck(title, a_leg, saves, control, t_on="0", v_start="{vdd}", t_ram
         ".include %s/cells/arbtx915.sp" % root,
         ".include %s/benches/lib/board.sp" % root,
         ".param a_leg = %.9g" % a_leg,
-        ".param lo_amp = 0.35",
+        ".param lo_amp = %.9g" % lo_amp(root),
         ".param t_on = %s" % t_on,
         ".param v_start = %s" % v_start,
         ".param t_ramp = %s" % t_ramp] + freq + [
@@ -306,19 +330,26 @@ def cim3():
 
 
 def lo():
-    """LO leakage at the typical 0 dBm drive, one mismatch sample a run; the same record
-    gives the image (f_lo - f_bb) and the wanted line's margin over every other line from
-    900 to 932 MHz under mismatch."""
+    """LO leakage at 0 dBm output, one mismatch sample a run, at the typical 0 dBm drive; the
+    same record gives the image (f_lo - f_bb) and the wanted line's margin over every other
+    line from 900 to 932 MHz under mismatch."""
     d = drive_params()
     f_lo, f_bb = channel()
     spec, _ = transient("lo", d["a_0dbm"], ["v(ant)"], settle=T_SETTLE_LO, step=T_STEP_LO,
                         options=OPTIONS_LO)
     fr, X = spec["v(ant)"]
     w = _line(spec, "v(ant)", f_lo + f_bb)
-    _say("lo_leak_dbc", measure.lo_leak_dbc(fr, X, f_lo, f_bb))
+    # The drive stays fixed, so under mismatch the wanted line lands up to 1.8 dB off 0 dBm. The
+    # LO line moves far less with the drive, so it is referred to a 0 dBm carrier: in the worst
+    # sample that reads 0.3 dB under the LO line at the sample's own 0 dBm drive, where the
+    # ratio to its own wanted line read 1.1 dB under (design failures, the lo bench's carrier).
+    # That ratio is printed beside it. The LO line is not drive-free: 2 dB more drive moved it
+    # by 1.6 dB.
+    _say("lo_leak_dbc", measure.lo_leak_0dbm_dbc(fr, X, f_lo))
+    _say("lo_leak_own_dbc", measure.lo_leak_dbc(fr, X, f_lo, f_bb))
+    _say("wanted_dbm", spectrum.dbm(w))
     _say("image_dbc", 20 * np.log10(_line(spec, "v(ant)", f_lo - f_bb) / w))
     _say("wanted_margin_db", measure.wanted_margin_db(fr, X, f_lo + f_bb))
-    _say("pout_dbm", spectrum.dbm(w))
 
 
 def stress():

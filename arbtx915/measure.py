@@ -88,6 +88,17 @@ def lo_leak_dbc(freqs, X, f_lo, f_bb):
     return _db20(line(freqs, X, f_lo), line(freqs, X, fw), "LO leakage")
 
 
+# The carrier that the LO leakage row names.
+CARRIER_0DBM = 0.0
+
+
+def lo_leak_0dbm_dbc(freqs, X, f_lo, r_load=50.0):
+    """LO leakage at 0 dBm output, dBc: the LO line's power into r_load in dBm, referred to a
+    0 dBm carrier. The LO line moves far less than the wanted line with the drive, so a record
+    whose wanted line is a dB or so off 0 dBm still gives it closely."""
+    return dbm(line(freqs, X, f_lo), r_load) - CARRIER_0DBM
+
+
 def _in(freqs, band):
     return (freqs >= band[0] - 1.0) & (freqs <= band[1] + 1.0)
 

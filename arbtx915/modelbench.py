@@ -136,11 +136,13 @@ def mixer_run(folder, a):
     f_inj = f_lo + 3 * f_bb
     saves = ["v(rf)", "i(vp1)", "v(xbias.sr)", "v(vss)"]
     body = [".param a_leg = %.9g" % a,
-            ".param lo_amp = 0.35",
+            ".param lo_amp = %.9g" % benches.lo_amp(root),
             ".param t_on = 0",
             ".param v_start = {vdd}",
             ".param t_ramp = 1n",
-            ".include %s/benches/lib/channel.sp" % root,
+            # the channel as values: after signoff's header channel.sp would win over a row's
+            ".param f_lo = %.12g" % f_lo,
+            ".param f_bb = %.12g" % f_bb,
             ".param i_inj = %.6g" % I_INJ,
             ".param f_inj = %.12g" % f_inj,
             ".include %s/benches/lib/mixer_run.sp" % root]

@@ -51,7 +51,8 @@ def _spectrum(raw, node):
 
 def sp():
     """S22 over 902-928 MHz, least K and greatest |Delta| over 0.1-5 GHz, worst of the
-    driver alone and both stages (the output port is the same antenna port)."""
+    driver alone and both stages (the output port is the same antenna port), and the chain's
+    gain at the band's edges and centre."""
     figs = {}
     for name in ("driver", "chain"):
         figs[name] = sparams.figures(os.path.join(_dir(), name + ".s2p"))
@@ -60,6 +61,26 @@ def sp():
     _say("s22_max_db", measure.worst({n: f["s22_max_db"] for n, f in figs.items()}, "max")[1])
     _say("k_min", measure.worst({n: f["k_min"] for n, f in figs.items()}, "min")[1])
     _say("delta_max", measure.worst({n: f["delta_max"] for n, f in figs.items()}, "max")[1])
+    for f_hz, g in _chain_gain_db(os.path.join(_dir(), "chain.s2p"), CHAIN_GAIN_HZ):
+        _say("chain_gain_%d_db" % round(f_hz / 1e6), g)
+
+
+# The chain's transducer gain (50 ohm at rf and at the antenna, |S21|^2) at the band's edges and
+# its centre: a cheap stand-in for the conversion gain's change with the board's parts, as the
+# mixer ahead of rf hardly sees them.
+CHAIN_GAIN_HZ = (902e6, 916e6, 928e6)
+
+
+def _chain_gain_db(path, freqs):
+    """(f, 20 log10 |S21|) of a Touchstone two-port at each of freqs, each a point of the sweep."""
+    net = sparams._read(path)
+    out = []
+    for f_hz in freqs:
+        k = int(np.argmin(np.abs(net.f - f_hz)))
+        if abs(net.f[k] - f_hz) > 1e3:
+            raise SystemExit("post: %s has no point at %.6g MHz" % (path, f_hz / 1e6))
+        out.append((f_hz, 20 * np.log10(abs(net.s[k, 1, 0]))))
+    return out
 
 
 def _drive(raw):
@@ -113,12 +134,28 @@ def _bias_running(raw):
         raise SystemExit("post: %s" % e)
 
 
+def _channel_run(raw):
+    """The channel that the measurement takes (benches.channel: the channel file's, or a row's
+    at values), refused unless the deck ran at it: channel.sp records f_lo and f_bb in MHz as
+    the nodes chan_lo and chan_bb."""
+    f_lo, f_bb = benches.channel()
+    v = rawfile.read_vectors(raw, ["v(chan_lo)", "v(chan_bb)"])
+    ran = (float(v["v(chan_lo)"][0]) * 1e6, float(v["v(chan_bb)"][0]) * 1e6)
+    if abs(ran[0] - f_lo) > 1 or abs(ran[1] - f_bb) > 1:
+        raise SystemExit("post: the deck ran LO %.6g MHz and baseband %.6g MHz, the measurement "
+                         "is at %.6g and %.6g MHz" % (ran[0] / 1e6, ran[1] / 1e6, f_lo / 1e6,
+                                                     f_bb / 1e6))
+    _note("channel: LO %.6g MHz, baseband %.6g MHz, wanted line %.6g MHz (as the deck ran)"
+          % (f_lo / 1e6, f_bb / 1e6, (f_lo + f_bb) / 1e6))
+    return f_lo, f_bb
+
+
 def gain():
     """Small-signal conversion gain and the per-stage lines (design review R1)."""
     raw = os.path.join(_dir(), "gain.raw")
     _bias_running(raw)
     a = _drive(raw)
-    f_lo, f_bb = benches.channel()
+    f_lo, f_bb = _channel_run(raw)
     amp = {}
     for node in ("v(ant)", "v(xdut.rf)", "v(ld1)", "v(xdut.xdrv.g3)", "v(lout)"):
         f, X = _spectrum(raw, node)

@@ -1,9 +1,10 @@
-"""Collects the runs of the recorded sweeps (make p1db, make corners5, make datasheet) into
-records/, the small files that the datasheet and its plots are made from.
+"""Collects the runs of the recorded sweeps (make p1db, make corners5, make datasheet, make
+tolerance) into records/, the small files that the datasheet and its plots are made from.
 
     python3 -m arbtx915.records p1db OUT DEST          OUT: the signoff sim folder
     python3 -m arbtx915.records datasheet OUT DEST
     python3 -m arbtx915.records corners5 OUT CI_VALUES DEST
+    python3 -m arbtx915.records tolerance OUT DEST
 
 Every file written starts with '#' lines naming its generator, the command and the commit the
 run was made on; a bench that failed at a corner is recorded as a failure with its message,
@@ -94,11 +95,12 @@ def corners(out, bench):
     return sorted(c for c in os.listdir(base) if os.path.isdir(os.path.join(base, c)))
 
 
-def _failure(folder):
-    """The last lines of a run's command log, for a record of its failure."""
-    path = os.path.join(folder, "command.log")
+def _failure(folder, log="command.log"):
+    """The last lines of a run's log (a command bench's command log, a deck's post log), for a
+    record of its failure."""
+    path = os.path.join(folder, log)
     if not os.path.isfile(path):
-        return "no command log"
+        return "no %s" % log.replace(".", " ")
     with open(path, errors="replace") as f:
         lines = [ln.strip() for ln in f if ln.strip()]
     return " / ".join(lines[-3:]) if lines else "empty command log"
@@ -190,6 +192,46 @@ def corners5(out, ci_values, dest, command):
             w.writerow(r)
 
 
+def run_folder(where):
+    """The name of a run's folder under spec/BENCH/ for the place signoff's values.csv names
+    (corner and at values): 'slow_cold l1_dev=0.05' runs in slow_cold_l1_dev_0.05."""
+    return where.replace(" ", "_").replace("=", "_")
+
+
+def tolerance(out, dest, command):
+    """Every figure of every run of the gain and sp benches (each corner and each at value of
+    the tolerance rows) in one table of bench, where, figure, value; 'where' is the corner and
+    at values as signoff's values.csv names them. A run that printed no figure is a row
+    'failed' with its message."""
+    path = os.path.join(out, "spec", "values.csv")
+    if not os.path.isfile(path):
+        raise RecordError("%s is missing" % path)
+    with open(path, newline="") as f:
+        wheres = {run_folder(r["where"]): r["where"] for r in csv.DictReader(f)}
+    rows = []
+    for bench in ("gain", "sp"):
+        for c in corners(out, bench):
+            folder = os.path.join(out, "spec", bench, c)
+            log = os.path.join(folder, "post.log")
+            figs = figures(log) if os.path.isfile(log) else {}
+            where = wheres.get(c, c)
+            if not figs:
+                log = "post.log" if os.path.isfile(log) else "run.log"
+                rows.append((bench, where, "failed", _failure(folder, log)))
+                continue
+            for name, value in figs.items():
+                rows.append((bench, where, name, "%.6g" % value))
+    os.makedirs(dest, exist_ok=True)
+    with open(os.path.join(dest, "tolerance.csv"), "w", newline="") as f:
+        f.write("\n".join(header("gain and S22 with the board's parts off their values, one "
+                                 "at a time (records/tolerance.toml)", command)) + "\n")
+        w = csv.writer(f)
+        w.writerow(["bench", "where", "figure", "value"])
+        for r in sorted(rows):
+            w.writerow(r)
+    return rows
+
+
 def main(argv):
     try:
         if len(argv) == 4 and argv[1] == "p1db":
@@ -200,6 +242,8 @@ def main(argv):
             s22_csv(argv[2], argv[3], "make datasheet")
         elif len(argv) == 5 and argv[1] == "corners5":
             corners5(argv[2], argv[3], argv[4], "make corners5")
+        elif len(argv) == 4 and argv[1] == "tolerance":
+            tolerance(argv[2], argv[3], "make tolerance")
         else:
             raise SystemExit(__doc__)
     except (RecordError, OSError, KeyError, ValueError) as e:

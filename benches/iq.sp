@@ -5,8 +5,8 @@ arbtx915 iq: quiescent supply current, LO running, no baseband
 * LO feed-through, which a DC solution would not show).
 .include cells/arbtx915.sp
 .include benches/lib/board.sp
+.include benches/lib/drive.sp
 .param a_leg = 0
-.param lo_amp = 0.35
 .param t_on = 0
 .param v_start = {vdd}
 .param t_ramp = 1n

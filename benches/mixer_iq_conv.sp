@@ -10,10 +10,11 @@ mixer_iq conv: conversion of the I/Q quads at a baseband DC offset, and their LO
 *         rf carries a 914 MHz line of v_rf = conversion x a.
 *   Xmix0: all four legs at 0.3 V: the 914 MHz line at its rf is the LO's own leak through the
 *         layout and the switches (LO balance).
-* LO: 914 MHz, 0.35 V open-circuit peak a leg, loip = cos, loin = -cos, loqp = -sin, loqn = sin
-* (as in the front-end benches), its amplitude ramped over 20 ns from t_on = 2 ns so that the
-* coupling caps take no step. The line is read on 16 whole LO periods (17.5 ns) from 100 ns: the
-* integrals of v(rf) against cos and sin over the window, with the window's own mean removed.
+* LO: 914 MHz, lo_amp open-circuit peak a leg (benches/lib/drive.sp), loip = cos, loin = -cos,
+* loqp = -sin, loqn = sin (as in the front-end benches), its amplitude ramped over 20 ns from
+* t_on = 2 ns so that the coupling caps take no step. The line is read on 16 whole LO periods
+* (17.5 ns) from 100 ns: the integrals of v(rf) against cos and sin over the window, with the
+* window's own mean removed.
 * Settling: on the extracted cell at typical, 16-period windows starting from 60 to 250 ns gave
 * vrf_over_a 0.62155 to 0.62193 (0.04 % from 100 ns on) and lo_at_rf_dbm -96.37 to -96.27, so
 * the gate feeds (tau 41 ns), the cascode's input feed (34 ns) and the L1 tank have settled by
@@ -24,9 +25,9 @@ mixer_iq conv: conversion of the I/Q quads at a baseband DC offset, and their LO
 .include cells/cascode.sp
 .include cells/bias.sp
 .include benches/lib/board.sp
+.include benches/lib/drive.sp
 
 .param a_off = 0.05
-.param lo_amp = 0.35
 .param bb_cm = 0.3
 .param f_lo = 914e6
 .param t_on = 2n

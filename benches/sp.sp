@@ -5,9 +5,10 @@
 *   driver.s2p  port 1 at the driver's input ld1 (cascode output and L1 present, the cascode's
 *               input terminated in 50 ohm), port 2 at the antenna node
 * Both from the operating point with the real bias cell and the board harness, 0.1 to 5 GHz in
-* 2 MHz steps (902, 916 and 928 MHz are points). The post script reads S22 over 902-928 MHz and
-* K and |Delta| over 0.1-5 GHz. Port 1 reaches rf or ld1 through a pair of bench selector
-* resistors (1 mohm on, 1 Gohm off) that the control block swaps between the two runs.
+* 2 MHz steps (902, 916 and 928 MHz are points). The post script reads S22 over 902-928 MHz,
+* K and |Delta| over 0.1-5 GHz, and the chain's |S21| at 902, 916 and 928 MHz. Port 1 reaches
+* rf or ld1 through a pair of bench selector resistors (1 mohm on, 1 Gohm off) that the control
+* block swaps between the two runs.
 
 .include cells/cascode.sp
 .include cells/driver.sp

@@ -53,7 +53,7 @@ Pins
    * - ld1
      - to L1
      - vdd DC, swings to about 2·vdd
-     - 14 nH to the supply (resonates the cascode's drain and the driver's input)
+     - 13.2 nH to the supply (resonates the cascode's drain and the driver's input)
    * - ld2
      - to L2
      - vdd DC, swings to about 2·vdd
@@ -76,6 +76,111 @@ Pins
 Convention: RF = Re{(I + jQ) e^{jω_LO t}}. With I = a·cos and Q = a·sin of the baseband tone the
 wanted line is f_LO + f_BB; the available power of the four 50 Ω legs is P_av = a²/100 Ω (a:
 open-circuit peak a leg); conversion gain is the 916 MHz line's power into 50 Ω over P_av.
+
+Board parts
+-----------
+
+Three tanks take their inductance from the board: L1 resonates ld1, L2 the driver's fold node
+ld2, and L3 is the shunt arm of the output match at lout. The board's parts therefore set where
+the gain and the output match sit in the band.
+
+ld1 is the narrow one. Its loaded Q is 14 to 18, and its resonance moves by about 4 % between
+slow_cold and fast_hot (912, 932 and 952 MHz at slow_cold, typical and fast_hot with 13.2 nH,
+from the sp bench's two-port at ld1, extracted). An inductor off by x moves it by about x/2. So
+L1 is not chosen to centre typical: 13.2 nH puts the gain's least points level with each other,
+928 MHz at slow_cold and 902 MHz at every corner, where 14 nH (ld1 at 889 MHz at slow_cold) left
+9.6 dB at 928 MHz (gain bench, extracted). The output match's centre moves from about 905 MHz
+(slow_cold) to 930 MHz (fast_hot), and L3 moves S22 by about 0.6 dB a percent at the band's
+edges, so L3 needs a 2 % part. At 5 %, L2 and the harmonic traps move the gain by 0.2 dB and
+the worst S22 by 0.2 dB or less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - value
+     - tolerance
+   * - L1, ld1 to vdd
+     - 13.2 nH
+     - ±5 %
+   * - L2, ld2 to vdd
+     - 14 nH
+     - ±5 %
+   * - L3, lout to ground
+     - 6.8 nH
+     - ±2 %
+   * - 2nd-harmonic trap, lout to ground
+     - 8.2 nH + 0.8 pF
+     - ±5 %, ±0.05 pF
+   * - 3rd-harmonic trap, lout to ground
+     - 1.5 nH + 1.5 pF
+     - ±5 %, ±0.05 pF
+
+Every inductor's Q at 916 MHz must lie between 25 and 40 (the benches use 30), with its
+self-resonance well above 2.8 GHz; the capacitors are C0G. A higher Q narrows ld1 but raises
+its peak more, so the gain's least point rises with Q. S22 at slow_cold goes the other way,
+because L3's loss is part of the match's resistance there.
+
+The least gain from 902 to 928 MHz over the three corners and the worst S22 from 902 to
+928 MHz, with one part at a time at the edge of its tolerance and at 5 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - least gain (dB)
+     - where
+     - worst S22 (dB)
+     - where
+   * - every part at its value
+     - 13.3
+     - slow_cold, 928 MHz
+     - −12.6
+     - fast_hot
+   * - L1 5 % high
+     - 10.2
+     - slow_cold, 928 MHz
+     - −12.7
+     - fast_hot
+   * - L1 5 % low
+     - 10.8
+     - slow_cold, 902 MHz
+     - −12.7
+     - fast_hot
+   * - L2 ±5 %
+     - 13.1
+     - slow_cold, 928 MHz
+     - −12.5
+     - fast_hot
+   * - L3 ±2 %
+     - —
+     - —
+     - −11.4
+     - fast_hot, L3 low
+   * - L3 ±5 % (not allowed)
+     - 13.1
+     - slow_cold, 928 MHz
+     - −9.8
+     - fast_hot, L3 low
+   * - trap inductors ±5 %
+     - 13.2
+     - slow_cold, 928 MHz
+     - −12.4
+     - fast_hot
+   * - every inductor at Q = 25
+     - 12.4
+     - slow_cold, 928 MHz
+     - −12.5
+     - fast_hot
+   * - every inductor at Q = 40
+     - 14.4
+     - slow_cold, 928 MHz
+     - −12.2
+     - slow_cold
+
+Extracted leaves, gain and sp benches, ``make tolerance`` on 90426b7 with uncommitted changes
+(``records/tolerance/``; the gain at 902 and 928 MHz is the wanted line with the LO 2 MHz
+below it).
 
 Electrical characteristics
 --------------------------

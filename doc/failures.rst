@@ -277,3 +277,34 @@ Failures met while drawing the gate networks and re-balancing the stages (2026-1
        class-AB stages expand by 1.9 dB at slow_cold, so its first point already gave
        +0.35 dBm.
      - The sweep starts 4 dB under.
+
+Failures met while checking the benches (2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - The lo bench's carrier: lo_leak_dbc, the LO line over the record's own wanted line, was
+       read wherever the fixed drive put each mismatch sample's wanted line (-1.77 to +1.08
+       dBm); the worst sample (10) read -44.91 dBc at +0.80 dBm.
+     - Every sample runs at the typical 0 dBm drive, and mismatch moves the chain's gain. The
+       LO line moves far less than the wanted line with the drive: sample 10 at its own 0 dBm
+       drive reads -43.79 dBm, against -44.11 dBm at the fixed drive.
+     - lo_leak_dbc is the LO line in dBm referred to a 0 dBm carrier (sample 10: -44.11 dBc),
+       the old ratio printed as lo_leak_own_dbc. In samples 10, 26 and 30 it lies 0.32, 0.13
+       and 0.13 dB from the LO line at each sample's own 0 dBm drive, where the old ratio lay
+       1.12, 0.48 and 1.90 dB off. The LO line is not free of the drive, though: 2 dB more
+       drive moved it by 1.55 dB (sample 1) and 1.59 dB (sample 10). lo bench at typical, 30
+       samples, extracted, and its transient at the other drives with the same samples.
+   * - The gain at the band's upper edge: 9.6 dB at 928 MHz at slow_cold against 11.6 dB at
+       916 MHz (gain bench, extracted), and about 7 dB with L1 5 % high (the sp bench's chain
+       gain as a stand-in); S22 -9.6 dB at fast_hot with L3 5 % low (sp bench, extracted). The
+       rows judged the gain at 916 MHz alone and the board's parts at their design values.
+     - With the drawn gate networks M3's gate lost the card's 35 ohm offset, which had loaded
+       ld1: its loaded Q rose to 14-18, and its resonance moves by 4 % between slow_cold and
+       fast_hot (889 to 928 MHz at L1 = 14 nH), so the band's upper edge lay on slow_cold's
+       skirt. The output match's centre moves from about 905 to 930 MHz between the same
+       corners, and L3 moves S22 by about 0.6 dB a percent at the band's edges.
+     - L1 = 13.2 nH, which puts the gain's least points level: 13.3 dB at 928 MHz, slow_cold,
+       and 10.2 dB there with L1 5 % high. Gain rows at 902 and 928 MHz and rows with each
+       inductor at its tolerance; L3 a 2 % part (S22 -11.4 dB at fast_hot with L3 2 % low).

@@ -102,19 +102,26 @@ Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1 0.018 ohm/sq; Cont 15, Via1 to V
 frequency: with every finger's gate charging at the same rate, R = sum(R_k I_k^2) / I^2. A
 finger fed from one end reads a third of its end-to-end resistance, fed from both a twelfth.
 
-The sg13_lv cards have no gate resistance, so for M1 and the switches the resistor in the
-netlist is the whole drawn network, poly included. The sg13_hv cards do model their fingers'
-poly (rshg 20 ohm/sq NMOS, 40 ohm/sq PMOS), as if contacted at both ends (the kit's wrapper
-fixes ngcon = 2), and add rgo. The drawn network counts their fingers with the card's rshg as
-drawn (one end), and the resistor in the netlist is that less the card's own poly part. The
-layout script writes each cell's networks to ``build/layout/CELL.gates.json`` and prints them;
-the merge refuses a network whose device it cannot find once in the extraction.
-``tests/test_gatenet.py`` checks the reduction on geometries with known answers (one finger from
-one end and from both, fingers in parallel, a loaded strap fed from one end and from both, the
-kit's via figures) and the merge on a small netlist.
+The sg13_lv cards model no poly resistance (no rshg, no rgo), so for M1 and the switches the
+resistor in the netlist is the whole drawn network, poly included. They do carry rint, the
+contact between the gate's silicide and its poly over the gate area, which PSP adds as
+rint / (W L) a finger (1.3e-11 ohm m2 on the NMOS card), and ngspice simulates it: M1 alone as
+merged reads 0.418 ohm in series with its gate at 1 GHz, and an explicit 0.42 ohm resistor in
+front of it adds exactly its own value; a switch reads 2.09 ohm (AC deck of one device at
+typical with the kit's models, model). That part is counted as the card's, not written again.
+The sg13_hv cards do model their fingers' poly (rshg 20 ohm/sq NMOS, 40 ohm/sq PMOS), as if
+contacted at both ends (the kit's wrapper fixes ngcon = 2), and add rgo. The drawn network
+counts their fingers with the card's rshg as drawn (one end), and the resistor in the netlist
+is that less the card's own poly part. The layout script writes each cell's networks to
+``build/layout/CELL.gates.json`` and prints them; the merge refuses a network whose device it
+cannot find once in the extraction. ``tests/test_gatenet.py`` checks the reduction on
+geometries with known answers (one finger from one end and from both, fingers in parallel, a
+loaded strap fed from one end and from both, the kit's via figures, the cards' own parts) and
+the merge on a small netlist.
 
 Each device as drawn, computed by the layout script (``make layout``); "card" is what the
-sg13_hv card adds by itself as m copies, "series" the resistor written into the netlist:
+device's card adds by itself (rint, and for the sg13_hv ones rshg and rgo as m copies),
+"series" the resistor written into the netlist:
 
 .. list-table::
    :header-rows: 1
@@ -129,21 +136,21 @@ sg13_hv card adds by itself as m copies, "series" the resistor written into the 
    * - M1
      - 48 x 5 um fingers, one end; Metal1 plate under the ls1 bus; stack with 4 TopVia1
      - 3.91
-     - 0
+     - 0.42
      - 3.91
-     - 3.91
+     - 4.33
    * - M2
      - 50 x 10 um, one end; 2 um Metal1 strap under the ld1 bus; stack with 4 TopVia1
      - 5.32
-     - 1.44
+     - 1.45
      - 4.58
-     - 6.02
+     - 6.03
    * - M3
      - 60 x 10 um, one end; Metal1 plate under the ls2 bus; stack with 4 TopVia1
      - 4.63
-     - 1.20
+     - 1.21
      - 4.01
-     - 5.22
+     - 5.23
    * - M4
      - 2 x 60 x 10 um, one end; 0.9 um straps joined in a Metal1 plate; stack with 4 TopVia1
      - 5.24
@@ -153,11 +160,13 @@ sg13_hv card adds by itself as m copies, "series" the resistor written into the 
    * - S1-S8
      - 2 x 3 x 8 um, one end; one contact a unit, Metal2 stub to the LO track
      - 39.5-40.2
-     - 0
+     - 2.09
      - 39.5-40.2
-     - 39.5-40.2
+     - 41.6-42.3
 
-Resistances in ohm.
+Resistances in ohm. The card column is ``layout/gatenet.py``'s, from the drawn geometry; the
+model's own gate resistance (rg in an operating point of each device alone at typical, model)
+agrees within 0.01 ohm, 0.05 ohm for M4.
 
 Of the drawn figures, the poly fingers take 1.87 (M1), 2.96 (M2), 2.47 (M3), 2.78 (M4) and 23.9
 ohm (a switch), each stack 1.19 ohm, and a switch's contacts and stub 14.3 ohm. The drawing
@@ -173,6 +182,26 @@ switches, about 5 ohm of 1 um Metal3 end to end), the GatPoly bar beside each Me
 resistance. The switches keep their first drawing, 40 ohm against the plan's 10: their gates
 sit behind the 4 pF LO coupling, where 40 ohm in series with a switch pair's gates sets a pole
 near 50 GHz.
+
+The m copies of M2, M3 and M4 also divide the cards' substrate and well resistances (rbulko
+and rwello, 0.002 ng / w on the sg13_hv NMOS card, 200 ohm for one 10 um finger) by the finger
+count, which the schematic's one instance does not. To size that effect alone, the three
+devices were written back as ng = N, m = 1 with the series resistor lowered by rgo (1 - 1/N),
+so that the model reports the same gate resistance as the copies (an operating point of each
+device alone). Against that netlist, the one as written reads 0.95 dB more gain, an S22 higher
+by 1.1 dB at typical and 0.6 dB at fast_hot, and about half the least Rollett K:
+
+====================  ==================  ==================
+figure                as written (m = N)  ng = N, m = 1
+====================  ==================  ==================
+gain, typical (dB)    16.61               15.66
+S22, typical (dB)     -17.71              -18.83
+S22, fast_hot (dB)    -12.76              -13.38
+K, typical/fast_hot   4.12 / 4.01         7.80 / 7.09
+====================  ==================  ==================
+
+Gain and sp benches, extracted (signoff sim on commit 90426b7 with the merged netlists and a
+copy of them); M2 alone takes 0.58 dB of the gain, M3 and M4 together 0.39 dB.
 
 What extraction changed
 -----------------------
@@ -238,7 +267,7 @@ compression (dB)   -0.47 / -1.89 / +0.34        -0.23 / -1.89 / +0.20
 cim3 (dBc)         -48.7 / -43.2 / -50.6        -48.1 / -44.1 / -50.1
 s22 (dB)           -21.0 / -15.6 / -13.8        -17.7 / -14.6 / -12.8
 stability_k        9.2 / 10.0 / 8.6             4.1 / 4.4 / 4.0
-quiescent (mA)     2.87 / 4.54 / 6.86           2.38 / 3.87 / 5.94
+quiescent (mA)     4.54 / 2.87 / 6.86           3.87 / 2.38 / 5.94
 stress_lv (V)      1.17 / 1.24 / 1.10           1.21 / 1.28 / 1.14
 stress_hv (V)      2.27 / 1.99 / 2.53           2.39 / 2.12 / 2.65
 =================  ===========================  ===========================

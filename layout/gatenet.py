@@ -26,11 +26,13 @@ STACK = (("GatPoly", "Cont"), ("Metal1", "Via1"), ("Metal2", "Via2"), ("Metal3",
          ("Metal4", "Via4"), ("Metal5", "TopVia1"), ("TopMetal1", "TopVia2"), ("TopMetal2", None))
 LAYERS = [name for name, _ in STACK]
 
-# The kit's MOS cards: rshg (ohm/sq) and rgo (ohm) that PSP adds to the gate, and the contact
-# count the kit's wrapper gives every instance (ngcon = 2, fingers fed from both ends). The
-# sg13_lv cards have none.
-MODEL_GATE = {"sg13_hv_nmos": (20.0, 35.0), "sg13_hv_pmos": (40.0, 15.0),
-              "sg13_lv_nmos": (0.0, 0.0), "sg13_lv_pmos": (0.0, 0.0)}
+# The kit's MOS cards, what PSP adds to the gate: rshg (ohm/sq), rgo (ohm) and rint (ohm m2,
+# the silicide-to-poly contact over the gate area, rint / (W L) a finger); the kit's wrapper
+# gives every instance ngcon = 2 (fingers fed from both ends). The sg13_lv cards have rint
+# alone, and ngspice keeps it: M1 as merged reads 0.418 ohm at its gate at 1 GHz in an AC run
+# of the device alone, 0.417 ohm from rint. It is the card's part, not a series resistor.
+MODEL_GATE = {"sg13_hv_nmos": (20.0, 35.0, 3.0856e-12), "sg13_hv_pmos": (40.0, 15.0, 0.0),
+              "sg13_lv_nmos": (0.0, 0.0, 1.3025e-11), "sg13_lv_pmos": (0.0, 0.0, 1e-12)}
 
 
 class GateNetError(Exception):
@@ -161,16 +163,17 @@ def fingers(net, tags, count, finger_ohm):
 
 def poly_ohm(model, w_finger, l):
     """End-to-end resistance of one gate finger: the card's rshg where it has one, else the
-    kit's GatPoly sheet (the sg13_lv cards carry no gate resistance)."""
+    kit's GatPoly sheet (the sg13_lv cards have no rshg)."""
     rshg = MODEL_GATE[model][0] or SHEET["GatPoly"]
     return rshg * w_finger / l
 
 
 def model_part(model, n_fingers, w_finger, l):
-    """The gate resistance that the card itself adds to a device written as ng = 1, m = N:
-    rgo and the fingers fed from both ends (ngcon = 2), N in parallel."""
-    rshg, rgo = MODEL_GATE[model]
-    return (rgo + rshg * w_finger / (12 * l)) / n_fingers
+    """The gate resistance that the card itself adds to a device written as ng = 1, m = N (or,
+    with no rgo, as ng = N): rgo, the fingers fed from both ends (ngcon = 2) and rint over a
+    finger's gate area, N in parallel."""
+    rshg, rgo, rint = MODEL_GATE[model]
+    return (rgo + rshg * w_finger / (12 * l) + rint / (w_finger * l * 1e-12)) / n_fingers
 
 
 def strapped_device(cell, device, model, gate, nets, xs, contacts, w_finger, l, cuts, strap_w,
@@ -206,7 +209,7 @@ RECORDS = {}
 def record(cell, device, model, gate, nets, n_fingers, w_finger, l, network, source,
            parts=None):
     """One RF device's gate network: the drawn total (poly fingers included), the card's own
-    part, and the series resistance the netlist adds (drawn less the card's own part)."""
+    part, and the series resistance the netlist adds (drawn less the card's own poly)."""
     drawn = network.solve(source)
     own = model_part(model, n_fingers, w_finger, l)
     rec = {"device": device, "model": model, "gate": gate, "nets": sorted(nets),

@@ -2,11 +2,13 @@
 before any simulation, drive levels are read from the one file that sets them, and a missing
 simulation output fails."""
 
+import glob
 import os
+import re
 
 import pytest
 
-from arbtx915 import benches, measure, post, sparams
+from arbtx915 import benches, measure, ngrun, post, sparams
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -103,6 +105,59 @@ def test_every_front_end_deck_takes_the_channel_file():
         assert "914" not in text and "f_lo =" not in text
     front = open(os.path.join(ROOT, "benches", "lib", "frontend.sp")).read()
     assert ".param f_lo" not in front and ".param f_bb" not in front
+
+
+def test_the_lo_amplitude_is_the_bench_librarys(monkeypatch, tmp_path):
+    # the value that ngspice reads from the file, through a source set to it
+    monkeypatch.delenv("SIGNOFF_LO_AMP", raising=False)
+    drive = os.path.join(ROOT, "benches", "lib", "drive.sp")
+    deck = ("* lo_amp as ngspice reads it\n.include %s\nv1 a 0 {lo_amp}\nr1 a 0 1k\n"
+            ".control\nop\necho lo_amp_read = $&v(a)\n.endc\n.end\n" % drive)
+    log = ngrun.run(deck, str(tmp_path / "run"), "lo_amp")
+    read = re.search(r"lo_amp_read = (\S+)", log)
+    assert read, log
+    assert benches.lo_amp(ROOT) == pytest.approx(float(read.group(1)), rel=1e-9)
+    lib = tmp_path / "benches" / "lib"
+    lib.mkdir(parents=True)
+    (lib / "drive.sp").write_text(".param a_0dbm = 0.0438\n.param a_ss = 0.01\n"
+                                  ".param a_full = 0.2\n")
+    with pytest.raises(benches.BenchError):
+        benches.lo_amp(str(tmp_path))
+
+
+def test_a_rows_lo_amplitude_reaches_the_command_decks(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+
+    def lo_lines():
+        deck = benches.frontend_deck("t", 0.01, ["v(ant)"], "op")
+        return [ln for ln in deck.splitlines() if re.match(r"\.param lo_amp\b", ln)]
+
+    monkeypatch.delenv("SIGNOFF_LO_AMP", raising=False)
+    assert lo_lines() == [".param lo_amp = %.9g" % benches.lo_amp(ROOT)]
+    monkeypatch.setenv("SIGNOFF_LO_AMP", "0.4")
+    assert benches.lo_amp(ROOT) == 0.4
+    assert lo_lines() == [".param lo_amp = 0.4"]
+    monkeypatch.setenv("SIGNOFF_LO_AMP", "0.4V")
+    with pytest.raises(benches.BenchError):
+        benches.lo_amp(ROOT)
+
+
+def test_no_deck_sets_its_own_lo_amplitude():
+    # The decks that drive the LO include drive.sp; only the idle bench (LO off) sets its own.
+    # Every deck that a configuration names is read, and the bench library.
+    for deck in ("lib/fn_run", "gain", "iq", "mixer_iq_conv"):
+        text = open(os.path.join(ROOT, "benches", deck + ".sp")).read()
+        assert ".include benches/lib/drive.sp\n" in text
+    named = set()
+    for cfg in glob.glob(os.path.join(ROOT, "signoff", "*.toml")):
+        named |= set(re.findall(r'(?m)^deck\s*=\s*"([^"]+)"', open(cfg).read()))
+    decks = [os.path.join(ROOT, d) for d in named] + \
+        glob.glob(os.path.join(ROOT, "benches", "lib", "*.sp"))
+    own = sorted(os.path.basename(p) for p in decks
+                 if re.search(r"(?im)^\.param\s+lo_amp\b", open(p).read()))
+    assert set(own) <= {"drive.sp", "idle.sp"} and "drive.sp" in own
 
 
 def test_inner_probes_take_their_flat_names_on_the_extracted_top():

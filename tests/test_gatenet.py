@@ -77,10 +77,30 @@ def test_via_stack_and_runs_from_the_kit_values():
 
 
 def test_model_part_of_a_thick_oxide_device_written_as_copies():
-    # sg13_hv_nmos, 60 fingers of 10 um at l 0.45: (rgo + rshg W / (12 L)) / 60 = 0.645 ohm
+    # sg13_hv_nmos, 60 fingers of 10 um at l 0.45: (rgo + rshg W / (12 L) + rint / (W L)) / 60
     assert gatenet.model_part("sg13_hv_nmos", 60, 10.0, 0.45) == pytest.approx(
-        (35.0 + 20.0 * 10 / (12 * 0.45)) / 60)
-    assert gatenet.model_part("sg13_lv_nmos", 48, 5.0, 0.13) == 0.0
+        (35.0 + 20.0 * 10 / (12 * 0.45) + 3.0856e-12 / (10e-6 * 0.45e-6)) / 60)
+
+
+def test_model_part_of_a_thin_oxide_device_is_its_rint():
+    # 1.3025e-11 ohm m2 over 5 x 0.13 um is 20.04 ohm a finger: M1's 48 fingers 0.4175 ohm,
+    # a switch's 6 of 8 um 2.087 ohm
+    assert gatenet.model_part("sg13_lv_nmos", 48, 5.0, 0.13) == pytest.approx(0.4175, abs=1e-4)
+    assert gatenet.model_part("sg13_lv_nmos", 6, 8.0, 0.13) == pytest.approx(2.087, abs=1e-3)
+
+
+def test_the_cards_rint_is_not_written_in_series():
+    # ngspice keeps rint, so the series resistor of a thin-oxide device is its drawn network
+    net = gatenet.Network()
+    net.resistor("g", "a", 3.0)
+    net.line("a", None, 30.0)
+    rec = gatenet.record("test_cell", "M1", "sg13_lv_nmos", "g", ("d", "s"), 48, 5.0, 0.13,
+                         net, "g")
+    gatenet.RECORDS.pop("test_cell")
+    assert rec["drawn_ohm"] == pytest.approx(13.0)
+    assert rec["series_ohm"] == rec["drawn_ohm"]
+    assert rec["model_ohm"] == pytest.approx(0.417, abs=1e-3)
+    assert rec["total_ohm"] == pytest.approx(13.417, abs=1e-3)
 
 
 def test_a_node_without_a_path_fails():

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from arbtx915.measure import (cim3_dbc, compression_db, gain_db,
-                              lo_leak_dbc, p_av_dbm, sideband)
+                              lo_leak_0dbm_dbc, lo_leak_dbc, p_av_dbm, sideband)
 from arbtx915.spectrum import SpectrumError, dbm, line, spectrum, window
 
 F_LO, F_BB = 914e6, 2e6
@@ -174,3 +174,15 @@ def test_coherent_tones_pass_and_dc_is_allowed():
     assert abs(line(f, X, 914e6)) == pytest.approx(1.0, rel=1e-5)
     with pytest.raises(SpectrumError):
         spectrum(t, np.cos(2 * np.pi * 914e6 * t), ())
+
+
+@pytest.mark.parametrize("g", [3.0, 4.0])
+def test_lo_leakage_at_0dbm_is_the_lo_line_in_dbm(g):
+    # a 1 mV peak LO line into 50 ohm is -50 dBm: -50 dBc at 0 dBm output, whatever the
+    # record's own wanted line (0.1 V a leg times g: -0.46 dBm for 3, +2.04 dBm for 4)
+    t = nonuniform_time()
+    f, X = spectrum(t, cubic_tx(t, 0.1, 0.0, gain=g, leak=1e-3), (F_LO, F_BB))
+    assert lo_leak_0dbm_dbc(f, X, F_LO) == pytest.approx(-50.0, abs=0.01)
+    assert lo_leak_dbc(f, X, F_LO, F_BB) == pytest.approx(-50.0 - dbm(0.1 * g), abs=0.01)
+    with pytest.raises(SpectrumError):
+        lo_leak_0dbm_dbc(f, X, F_LO + 0.5e6)

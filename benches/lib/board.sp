@@ -12,11 +12,16 @@
 * Board ground is node 0.
 
 * Off-chip inductors (design values; their reasons beside them).
-* L1 resonates ld1 (cascode drain, C1, the driver's coupled input) at 916 MHz.
-.param l1_nh = 14
+* L1 resonates ld1 (cascode drain, C1, the driver's coupled input). ld1's loaded Q is 14-18 and
+* its resonance moves by 4 % from slow_cold to fast_hot, so L1 puts the gain's least points level
+* (928 MHz at slow_cold, 902 MHz at every corner) rather than centring typical: 13.2 nH resonates
+* ld1 at 912, 932 and 952 MHz at slow_cold, typical and fast_hot (sp bench, extracted). 14 nH
+* left 9.6 dB at 928 MHz, slow_cold, and about 7 dB with a 5 % high part.
+.param l1_nh = 13.2
 * L2 resonates the driver's fold node ld2.
 .param l2_nh = 14
-* L3 shunt arm of the high-pass L match that lifts 50 ohm to about 180 ohm at lout. The two
+* L3 shunt arm of the high-pass L match that lifts 50 ohm to about 180 ohm at lout; a 2 % part,
+* as S22 moves by about 0.6 dB a percent of L3 at the band's edges (fast_hot, sp bench). The two
 * harmonic traps beside it are capacitive at 916 MHz (-j170 and -j107 ohm), so L3 is 6.8 nH, not
 * 15.4 nH: with its bond wire the shunt at lout is +j102 ohm at the carrier (+j94 before), which
 * keeps lout near 100 ohm in all (97 + j0 against 101 + j8 ohm, linear network estimate).
@@ -35,8 +40,20 @@
 .param ct3_pf = 1.5
 * Series resistance of an off-chip C0G capacitor (ESR) at these frequencies.
 .param resr = 0.2
-* Inductor series resistance for Q = 30 at 916 MHz, per nH.
+* Bond-wire series resistance for Q = 30 at 916 MHz, per nH.
 .param rq_per_nh = '2*3.14159265*916e6*1e-9/30'
+
+* Part tolerance: each off-chip inductor's deviation from its design value, and the off-chip
+* inductors' Q at 916 MHz. A row's at = {l1_dev = [-0.05, 0.05]} runs L1 at +-5 %. The at
+* values reach the plain decks, as signoff repeats them after the deck; the command benches
+* write their own decks after signoff's header, where these lines win, so they run nominal.
+.param l1_dev = 0
+.param l2_dev = 0
+.param l3_dev = 0
+.param lt2_dev = 0
+.param lt3_dev = 0
+.param q_ind = 30
+.param rq_ind_per_nh = '2*3.14159265*916e6*1e-9/q_ind'
 
 * Bond wire: 1 nH, Q = 30.
 .subckt arb_bondwire a b
@@ -49,10 +66,10 @@ Rbw m b {rq_per_nh}
 Cpad p 0 80f
 .ends arb_pad
 
-* Off-chip inductor with Q = 30 at 916 MHz.
+* Off-chip inductor with Q = q_ind at 916 MHz.
 .subckt arb_ind a b lnh=10
 Lx a m {lnh*1n}
-Rx m b {lnh*rq_per_nh}
+Rx m b {lnh*rq_ind_per_nh}
 .ends arb_ind
 
 .subckt board bbip_s bbin_s bbqp_s bbqn_s loip_s loin_s loqp_s loqn_s vsup ant
@@ -92,20 +109,20 @@ Xp8 loqn arb_pad
 * ld1: pad, bond wire, L1 to the board supply.
 Xpld1 ld1 arb_pad
 Xbwl1 ld1 nl1 arb_bondwire
-XL1 nl1 vsup arb_ind lnh={l1_nh}
+XL1 nl1 vsup arb_ind lnh={l1_nh*(1+l1_dev)}
 * ld2 (fold node): pad, bond wire, L2 to the board supply.
 Xpld2 ld2 arb_pad
 Xbwl2 ld2 nl2 arb_bondwire
-XL2 nl2 vsup arb_ind lnh={l2_nh}
+XL2 nl2 vsup arb_ind lnh={l2_nh*(1+l2_dev)}
 * lout: pad, bond wire, L3 to board ground.
 Xplo lout arb_pad
 Xbwl3 lout nl3 arb_bondwire
-XL3 nl3 0 arb_ind lnh={l3_nh}
+XL3 nl3 0 arb_ind lnh={l3_nh*(1+l3_dev)}
 * Traps for the 2nd and 3rd harmonics at lout (their values above).
-XLT2 nl3 nt2 arb_ind lnh={lt2_nh}
+XLT2 nl3 nt2 arb_ind lnh={lt2_nh*(1+lt2_dev)}
 CT2 nt2 nt2r {ct2_pf*1p}
 RT2 nt2r 0 {resr}
-XLT3 nl3 nt3 arb_ind lnh={lt3_nh}
+XLT3 nl3 nt3 arb_ind lnh={lt3_nh*(1+lt3_dev)}
 CT3 nt3 nt3r {ct3_pf*1p}
 RT3 nt3r 0 {resr}
 * rfout: pad, bond wire to the antenna.

@@ -8,3 +8,9 @@
 .param a_ss = 0.01
 * Full scale: 0.2 V a leg; no bench drives above it.
 .param a_full = 0.2
+* lo_amp: LO open-circuit peak a leg (V). A row's at = {lo_amp = ...} (or signoff's --at) reaches
+* every deck that includes this file, because signoff repeats the parameter after the deck,
+* where it wins over this line. The command benches write their own decks after signoff's
+* header, so they take it from SIGNOFF_LO_AMP instead (arbtx915.benches.lo_amp). A deck may
+* set its own value after the include (the idle bench: 0); an at overrides that too.
+.param lo_amp = 0.35

@@ -5,7 +5,6 @@
 .include benches/lib/board.sp
 .include benches/lib/drive.sp
 .param a_leg = {a_0dbm}
-.param lo_amp = 0.35
 .param t_on = 1000n
 .param v_start = 0
 .param t_ramp = 200n

@@ -2,7 +2,7 @@
 * the 50 ohm antenna load. Decks include cells/arbtx915.sp, benches/lib/board.sp and this
 * file, and set the parameters below before it.
 *   a_leg   baseband open-circuit peak a leg (V); full scale is 0.2 V
-*   lo_amp  LO open-circuit peak a leg (V), 0.35 V in every bench
+*   lo_amp  LO open-circuit peak a leg (V), from benches/lib/drive.sp
 *   t_on    LO and baseband start (s); before it the LO legs sit at 0 V and the baseband
 *           legs at their 0.3 V common mode
 *   v_start supply at t = 0 (0 for a power-up ramp, vdd for a bench that starts from the

@@ -13,7 +13,7 @@ Vsup vsup 0 PWL(0 {v_start} {t_ramp} {vdd})
 * LO and baseband: off (LO legs at 0 V, baseband legs at the 0.3 V common mode) until t_on, then
 * their amplitude rises linearly over t_rise = 20 ns (18 LO cycles, short against the 300 ns of
 * settling) to a_leg and lo_amp: a sine switched on at its crest would be a step, which through
-* the LO coupling caps pushes the switch gates 0.35 V past their steady peak for a feed time
+* the LO coupling caps pushes the switch gates lo_amp past their steady peak for a feed time
 * constant. t' = time - t_on; env(t') the ramp from 0 to 1.
 .param t_rise = 20n
 .func arb_env(x) {min(1, max(0, x/t_rise))}
