@@ -1,9 +1,10 @@
 arbtx915 gain: small-signal conversion gain at 916 MHz
-* From the operating point, baseband at P_av = -30 dBm (10 mV a leg) and the LO; 200 ns settle and
+* From the operating point, baseband at P_av = -30 dBm (10 mV a leg) and the LO; 100 ns settle and
 * a coherent 500 ns window. The post-run measurement prints gain_db (916 MHz, or the wanted line
 * of a row's own channel, into 50 ohm over the available power of the four baseband legs) and
 * the per-stage figures of design review R1: the mixer's v_rf/a, the cascode's gain rf -> ld1,
-* the driver's ld1 -> antenna.
+* the driver's ld1 -> antenna. 100 ns of settling gives every gain row within 0.001 dB of 200 ns
+* (all corners, band edges and L1 cases; signoff sim of this bench on 9fb382e), for 6/7 the time.
 .include cells/arbtx915.sp
 .include benches/lib/board.sp
 .include benches/lib/drive.sp
@@ -27,9 +28,9 @@ Xwires xdut.rf ld1 xdut.vb1 xdut.vb3 xdut.vb4 xdut.vlob xdut.bbcm vss top_wires
 + v(chan_lo) v(chan_bb)
 .control
 set filetype=binary
-tran 40p 700n 0 40p
+tran 40p 600n 0 40p
 * the LO leg's open-circuit peak as the circuit has it (lo_amp, or a row's at)
-meas tran lo_amp_v max v(slip) from=200n to=700n
+meas tran lo_amp_v max v(slip) from=100n to=600n
 write gain.raw v(ant) v(arec) v(xdut.rf) v(ld1) v(xdut.xdrv.g3) v(lout) v(xdut.xbias.sr) v(vss) v(chan_lo) v(chan_bb)
 .endc
 .end

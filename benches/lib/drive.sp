@@ -1,9 +1,9 @@
 * arbtx915 bench drive levels, one place for every bench and measurement.
 * a_0dbm: baseband leg amplitude (open-circuit peak) that gives 0 dBm at 916 MHz into the antenna
 * at typical, the drive that the cim3 bench's search finds at typical on the extracted leaves
-* with their drawn gate networks (43.8 mV for +0.014 dBm, signoff sim of the cim3 bench on
-* commit 465087d, 2026-12-20). The fn and lo benches use it, and the cim3 search starts from it.
-.param a_0dbm = 0.0438
+* (48.6 mV for +0.035 dBm, signoff sim of the cim3 bench on commit 9fb382e, 2026-12-21). The fn
+* and lo benches use it, and the cim3 search starts from it.
+.param a_0dbm = 0.0486
 * a_ss: the small-signal drive, P_av = -30 dBm (a = 10 mV a leg).
 .param a_ss = 0.01
 * Full scale: 0.2 V a leg; no bench drives above it.
