@@ -141,11 +141,13 @@ CORNERS3 := typical,slow_cold,fast_hot
 # Each record draws and extracts the core first; NO_EXTRACT=1 uses build/merged as it stands
 # (to run two records at once after one `make extracted`).
 RECORD_DEPS := $(if $(NO_EXTRACT),,extracted)
+# JOBS=N runs N simulations of a record at once (signoff's -j; default all cores).
+SIM_JOBS = $(if $(JOBS),-j $(JOBS))
 # The commit the record is made on, taken before its run starts.
 RECORD_COMMIT = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')
 # The full P1dB sweep on the extracted transistors, with the model's curve beside it.
 p1db: $(RECORD_DEPS)
-	@set +e; export RECORD_COMMIT="$(RECORD_COMMIT)"; signoff sim records/p1db.toml p1db --corner $(CORNERS3) --samples 0 --out build/p1db; \
+	@set +e; export RECORD_COMMIT="$(RECORD_COMMIT)"; signoff sim records/p1db.toml p1db --corner $(CORNERS3) --samples 0 $(SIM_JOBS) --out build/p1db; \
 	  s=$$?; $(PYTHON) -m arbtx915.records p1db build/p1db records/p1db || s=1; exit $$s
 
 # Every row at slow_hot and fast_cold, beside the three corners of the last sign-off run
@@ -153,7 +155,7 @@ p1db: $(RECORD_DEPS)
 CI_VALUES ?= build/signoff/arbtx915/spec/values.csv
 CORNER5_BENCHES := fn gain comp cim3 sp lo iq stress startup loop model
 corners5: $(RECORD_DEPS)
-	@set +e; export RECORD_COMMIT="$(RECORD_COMMIT)"; signoff sim records/corners5.toml $(CORNER5_BENCHES) --corner slow_hot,fast_cold \
+	@set +e; export RECORD_COMMIT="$(RECORD_COMMIT)"; signoff sim records/corners5.toml $(CORNER5_BENCHES) --corner slow_hot,fast_cold $(SIM_JOBS) \
 	  --samples 0 --out build/corners5; \
 	  s=$$?; $(PYTHON) -m arbtx915.records corners5 build/corners5 $(CI_VALUES) records/corners5 \
 	  || s=1; exit $$s
@@ -163,21 +165,21 @@ corners5: $(RECORD_DEPS)
 # (the datasheet's LO and image lines: doc/datasheet.py takes build/datasheet as its LO_OUT),
 # then the plots (doc/plots.py).
 datasheet: $(RECORD_DEPS)
-	@set +e; export RECORD_COMMIT="$(RECORD_COMMIT)"; signoff sim records/datasheet.toml gainf sp model lo --corner $(CORNERS3) --samples 0 \
+	@set +e; export RECORD_COMMIT="$(RECORD_COMMIT)"; signoff sim records/datasheet.toml gainf sp model lo --corner $(CORNERS3) --samples 0 $(SIM_JOBS) \
 	  --out build/datasheet; \
 	  s=$$?; $(PYTHON) -m arbtx915.records datasheet build/datasheet records/datasheet || s=1; \
 	  $(PYTHON) doc/plots.py || s=1; exit $$s
 
 # The board's part tolerance: gain and S22 with each off-chip inductor 2 % and 5 % off its value,
 # one at a time, and with the inductors' Q moved (records/tolerance.toml), into
-# records/tolerance/. JOBS=N runs N simulations at once (signoff's -j).
+# records/tolerance/.
 .PHONY: tolerance
 tolerance: $(RECORD_DEPS)
 	@set +e; export RECORD_COMMIT="$(RECORD_COMMIT)"; signoff sim records/tolerance.toml gain sp --samples 0 \
-	  $(if $(JOBS),-j $(JOBS)) --out build/tolerance; \
+	  $(SIM_JOBS) --out build/tolerance; \
 	  s=$$?; $(PYTHON) -m arbtx915.records tolerance build/tolerance records/tolerance || s=1; exit $$s
 
 # Crossed corners (process, supply, temperature and the passives apart), outside CI.
 CROSSED := ss_hot_low,ff_hot_low,ff_cold_high,ss_bcs,ff_wcs
 crossed:
-	signoff sim records/crossed.toml gain sp startup loop iq stress comp --corner $(CROSSED) --samples 0 --out build/crossed
+	signoff sim records/crossed.toml gain sp startup loop iq stress comp --corner $(CROSSED) --samples 0 $(SIM_JOBS) --out build/crossed
