@@ -508,6 +508,87 @@ Each plot is drawn by ``doc/plots.py`` from the records of ``make datasheet`` an
 
    The drawn core (doc/layout.rst).
 
+Bias
+----
+
+One self-biased beta multiplier sets the reference current, and each stage takes its gate
+voltage from a replica of its own input device: MR1 (four of M1's 5 um fingers) gives vb1, MR3
+(three of M3's 10 um fingers) gives vb3, and MR4 gives vb4. The multiplier's NMOS pair runs near
+weak inversion with MN2 eight times MN1, which puts about 111 mV across RB at typical (87 mV at
+slow_cold, 138 mV at fast_hot) and 10.7 uA through it at typical. Each replica carries the
+reference current times its mirror ratio, so a stage's idle current is the reference scaled by
+the width ratio of its device to its replica (12 for M1, 20 for M3, 48 for M4).
+
+Mismatch moves the stage currents through the reference and through each replica. Near weak
+inversion a replica's threshold offset moves its stage's current exponentially, so the replicas
+are whole fingers of the stage's own device, and the reference pair has the area to keep its
+offset small against the voltage across RB. Each contributor's share of a stage current's
+spread, as sigma over mean:
+
+.. list-table::
+   :header-rows: 1
+
+   * - contributor
+     - devices
+     - M1 (%)
+     - M3 (%)
+     - M4 (%)
+   * - reference pair
+     - MN1, MN2
+     - 1.7 / 1.3
+     - 1.6 / 1.2
+     - 3.0 / 2.4
+   * - reference mirror
+     - MP1, MP2
+     - 5.0 / 4.0
+     - 4.8 / 3.8
+     - 5.9 / 4.8
+   * - reference resistor
+     - RB
+     - 0.2 / 0.2
+     - 0.2 / 0.2
+     - 0.2 / 0.2
+   * - mirror output
+     - MPB1, MPB3, MNB4
+     - 1.4 / 1.3
+     - 1.4 / 1.3
+     - 1.0 / 0.8
+   * - replica
+     - MR1, MR3, MR4
+     - 6.0 / 4.9
+     - 3.6 / 3.3
+     - 2.5 / 2.2
+   * - the stage's own device
+     - M1, M3, M4
+     - 4.3 / 3.8
+     - 2.5 / 2.7
+     - M4_SHARE
+   * - all devices
+     -
+     - 8.1 / TOTAL_M1_TYP
+     - 6.9 / TOTAL_M3_TYP
+     - 7.0 / TOTAL_M4_TYP
+
+slow_cold / typical; each line from 300 fixed-seed samples with only its devices mismatched
+(idle bench, operating point of the whole front end, schematic cells, whose operating point the
+extraction does not change), the last line from the rows idle_spread_m1, _m3 and _m4 (200
+samples, extracted, CI_RUN).
+
+The reference mirror MP1/MP2 is the largest term of the reference: its threshold offset enters
+the loop of the beta multiplier with a gain of about 1.8 (1 mV at MP1's gate moves the voltage
+across RB by 1.8 mV at slow_cold). M1 and its replica carry a term that area does not reduce,
+because the kit's mismatch model gives each instance one draw of channel-length offset (2 nm
+sigma), and at l 0.13 um 2 nm moves a device's current by about 6 % at slow_cold. Before this
+bias (a 7.2 kohm reference at 55 mV across RB at slow_cold with MN2 four times MN1, and
+one-finger replicas), M1's spread was 13.0 % at slow_cold and the reference alone 8 %.
+
+The gain follows M1's and M3's currents, so its spread at slow_cold is the row
+gain_mismatch_slow_cold: GAIN_MC. The same reference also narrows the corner spread. With more
+voltage across RB the stage currents fall less at slow_cold (M1 0.89 against 0.79 mA) and rise
+slightly less at fast_hot (1.99 against 2.08 mA), so the idle current reads 2.75 / 4.05 / 5.89
+mA at slow_cold / typical / fast_hot against 2.38 / 3.87 / 5.94 mA before (idle bench,
+extracted). With L1 retuned (Board parts) the gain reads GAIN_CORNERS.
+
 Supply current
 --------------
 

@@ -423,3 +423,57 @@ the CI run of 06a26c5 (the same figures as 5affbcf's) before the change:
 - The device stress rose with the gain at full scale: stress_lv 1.282 V at slow_cold (1.241 V
   before; a mixer switch's gate to bulk, the same with the switches' networks set to zero in a
   copy), stress_hv 2.65 V at fast_hot (2.53 V; ld1 to the bulk of the cascode M2).
+
+Review of the gate networks and the re-balance
+----------------------------------------------
+
+One independent review read the netlists, the gate-network computation and the results of the
+gate networks' landing, and ran the gain, sp, stress and operating-point decks in a copy with
+the kit's mismatch sections and fixed seeds. The case was seen in a run and rerun on its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 5 30 21
+
+   * - #
+     - Failing case
+     - Sev.
+     - Fix
+     - Covered by
+   * - F11
+     - The gain row fails under mismatch at slow_cold: seed 197 read 7.56 dB against 8 dB
+       (11.58 dB nominal). The stage currents followed a reference with 55 mV across RB, which
+       the reference pair's mismatch moved by 8 %, and one-finger replicas added their own: M1's
+       idle current had a sigma of 13 %. The gain row runs without mismatch, so the sign-off did
+       not see it.
+     - high
+     - The beta multiplier's pair at four times the area with MN2 eight times MN1 (87 mV across
+       RB at slow_cold, 111 mV at typical); replicas of four of M1's and three of M3's own
+       fingers, their mirror outputs scaled; the bias cell redrawn.
+     - rows gain_mismatch_slow_cold (mean - 3 sigma of 30 samples), idle_spread_m1, _m3, _m4
+       (200 samples at typical and slow_cold), quiescent_mismatch (stretch); the datasheet's
+       Bias section gives each contributor's share.
+
+Smaller errors found in the same review, and what was done:
+
+- doc/layout.rst gave the quiescent figures of one table in the wrong corner order; reordered.
+- The lo bench held the typical 0 dBm drive, so mismatch put its samples' wanted line from
+  -1.77 to +1.08 dBm. lo_leak_dbc is now the LO line in dBm referred to a 0 dBm carrier, with
+  each sample's wanted_dbm and the old ratio (lo_leak_own_dbc) beside it. The LO line itself
+  moves with the drive (1.6 dB for 2 dB, doc/failures.rst), so the new figure lies within 0.3 dB
+  of a run at each sample's own 0 dBm drive, where the old ratio lay up to 1.9 dB off.
+- The sg13_lv cards' rint (M1 0.42 ohm, a switch 2.09 ohm) is simulated by ngspice, so it is
+  counted as the card's part of each network and not written again (doc/layout.rst).
+- The sg13_hv devices written as m copies also divide their substrate and well resistances by
+  the finger count; against ng = N with the same gate resistance they read 0.95 dB more gain at
+  typical and about half the least K (doc/layout.rst). Left as written: the copies carry the
+  drawn gate resistance, which the ng = N card cannot.
+- The LO amplitude now stands in one place (benches/lib/drive.sp), as the channel does
+  (benches/lib/channel.sp); a row's at reaches the decks, the command benches and the posts.
+- The switches' gate network (40 ohm, no measured cost) is no longer an open item.
+- layout/driver.py took eight helpers from layout/cascode.py; they are in layout/lyt.py now,
+  every drawing identical (XOR of every layer of every cell).
+
+Results of F11, CI_RUN:
+
+RESULTS_F11

@@ -278,7 +278,7 @@ Failures met while drawing the gate networks and re-balancing the stages (2026-1
        +0.35 dBm.
      - The sweep starts 4 dB under.
 
-Failures met while checking the benches (2026-12-21):
+Failures met under mismatch, at the band's edges and in the benches (2026-12-21):
 
 .. list-table::
    :header-rows: 1
@@ -308,3 +308,20 @@ Failures met while checking the benches (2026-12-21):
      - L1 = 13.2 nH, which puts the gain's least points level: 13.3 dB at 928 MHz, slow_cold,
        and 10.2 dB there with L1 5 % high. Gain rows at 902 and 928 MHz and rows with each
        inductor at its tolerance; L3 a 2 % part (S22 -11.4 dB at fast_hot with L3 2 % low).
+   * - The gain under mismatch at slow_cold: one fixed-seed sample (197) read 7.56 dB against
+       the 8 dB row, 11.58 dB nominal; M1's idle current had a sigma of 13 % at slow_cold
+       (operating points of 300 samples).
+     - The reference had 55 mV across RB at slow_cold, and a V_T offset of its pair or its
+       mirror moved that by 8 % (sigma). The replicas were one finger each, and near weak
+       inversion a replica's offset moves its stage's current exponentially.
+     - MN1 and MN2 at l 2 um with four times the area and MN2 eight times MN1 (87 mV across RB
+       at slow_cold); MR1 four of M1's fingers, MR3 three of M3's, their mirror outputs scaled.
+       M1's sigma 8.1 % at slow_cold; the gain's mean - 3 sigma over 30 samples in the row
+       gain_mismatch_slow_cold.
+   * - MR1 at four fingers cut M1's spread by less than the area promised: 10.1 to 7.7 % (the
+       replica's own share at slow_cold) for 3.4 times the area.
+     - The kit's mismatch model draws one channel-length offset an instance (2 nm sigma,
+       whatever the fingers), and at l 0.13 um 2 nm moves the current by about 6 % at
+       slow_cold. M1 and MR1 each carry that term whatever their width.
+     - Kept at four fingers: more fingers cost mirror current and width for what is left of
+       the V_T term. The share is stated in the datasheet's Bias section.

@@ -20,8 +20,9 @@ edge with a column to each leaf's supply pin; rf is 90 um of 4 um TopMetal1, ld1
 cascode's top to the core's edge with a branch to the driver's input, vb4 crosses the bias block
 on TopMetal2.
 
-Areas (``CELL.area_um2`` of the drawn cells, ``signoff run`` of each cell's configuration in the
-CI runs of 2026-12-20 on commits 17b4713, cf4d3fa and 4c0e787, which agree):
+Areas (``CELL.area_um2`` of the drawn cells, ``signoff run`` of each cell's configuration; the
+bias and the core from the runs of signoff/bias.toml and signoff/core.toml on the redrawn bias
+cell of ed3b2ad, the other leaves from the CI runs of 2026-12-20, which agree):
 
 =========  =============  ===========
 cell       size (um)      area (um2)
@@ -29,11 +30,13 @@ cell       size (um)      area (um2)
 mixer_iq   255.0 x 200.6        51153
 cascode    212.7 x 124.6        26502
 driver     248.6 x 122.1        30354
-bias       116.6 x 132.2        15415
-arbtx915   766.9 x 291.8       223781
+bias       153.7 x 132.2        20316
+arbtx915   803.2 x 291.8       234368
 =========  =============  ===========
 
-The core is 0.224 mm2, within the plan's 0.25 mm2; the MIMs take about 0.06 mm2 of it.
+The core is 0.234 mm2, within the plan's 0.25 mm2; the MIMs take about 0.06 mm2 of it. The bias
+block overhangs the cascode's left edge, which leaves an empty strip of about 36 x 125 um under
+it.
 
 What is matched, and how
 ------------------------
@@ -50,9 +53,12 @@ What is matched, and how
   the extracted mixer with its baseband at rest is -96.2 to -97.0 dBm over the three corners
   (mixer_iq conversion bench, same CI run; schematic runs of the same bench read -116 to
   -123 dBm, numerical noise).
-- Bias: the PMOS mirror (MP1, MP2, MPB1, MPB3) as one 42-finger device of 8 um fingers with
-  MP1 and MP2 at its centroid; the core NMOS MN2 MN2 MN1 MN2 MN2 common-centroid; the vlob
-  buffer's input pair MA1/MA2 as one ABBA device.
+- Bias: the PMOS mirror (MP1, MP2, MPB1, MPB3) as one 103-finger device of 8 um fingers with
+  MP1 and MP2 at its centre (the centroids of all four within half a finger of each other; 33
+  MPB3 fingers leave one alone at the right end, balanced by shifting the right-hand MPB3
+  strips one step inward); the core NMOS in units of two 8 um fingers at l 2 um, MN2 x4, MN1,
+  MN2 x4, common-centroid; MR1 as one four-finger device beside MRL, MR3 one three-finger
+  device; the vlob buffer's input pair MA1/MA2 as one ABBA device.
 - Stages: M1 (48 fingers of 5 um) under M2 (50 fingers of 10 um) sharing the d1 bus; M4 as two
   60-finger halves mirrored about one lout bus, its n-well tied to ld2 by ntap1s under one NWell
   box.

@@ -103,11 +103,11 @@ extraction changed: `doc/layout.rst`.
 | mixer_iq | 255.0 x 200.6 | 51153 |
 | cascode | 212.7 x 124.6 | 26502 |
 | driver | 248.6 x 122.1 | 30354 |
-| bias | 116.6 x 132.2 | 15415 |
-| arbtx915 (core) | 766.9 x 291.8 | 223781 |
+| bias | 153.7 x 132.2 | 20316 |
+| arbtx915 (core) | 803.2 x 291.8 | 234368 |
 
-Areas are `CELL.area_um2` from `signoff run signoff/core.toml` in the CI run of 06a26c5; the
-plan's budget for the core is 0.25 mm2.
+Areas are `CELL.area_um2` from `signoff run signoff/core.toml` (CI_AREA_RUN); the plan's budget for
+the core is 0.25 mm2.
 
 ## Set up and run
 
@@ -139,21 +139,23 @@ runs a bench of that configuration, and each run writes into `build/sim/`. Recor
 too long for CI write their results into `records/` with the commit and command that made them:
 `make p1db` (the full P1dB sweep on the extracted transistors, with the model's curve),
 `make corners5` (every row at slow_hot and fast_cold beside the CI corners), `make datasheet`
-(gain and S22 against frequency, the model's BPSK spectrum, and the plots in `doc/`) and
-`make crossed` (the crossed corners of `doc/corners.rst`). CI (`.ci/run`) installs the Python
-packages and runs `make test`.
+(gain and S22 against frequency, the model's BPSK spectrum, and the plots in `doc/`),
+`make tolerance` (gain and S22 with each board inductor off its value and with their Q moved)
+and `make crossed` (the crossed corners of `doc/corners.rst`); `JOBS=N` limits a record to N
+simulations at once. After a drawing changes, `make top-wires` writes the top's wiring loads
+again. CI (`.ci/run`) installs the Python packages and runs `make test`.
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
 | `cells/` | one subcircuit a file: `mixer_iq`, `cascode`, `driver`, `bias`, and the top `arbtx915` |
-| `layout/` | the drawing: `arbtx915.py` (entry), one file a cell, `lyt.py` (primitives), `gatenet.py` (the RF devices' gate networks), `merge_fingers.py` (the extracted netlists' fingers merged, the gate networks added) |
-| `benches/` | ngspice decks (`fn`, `fn_core`, `gain`, `iq`, `sp`, `startup`, `loop`, and each leaf's own row); `benches/lib/` the board harness, the bench circuit, the channel, the drive levels and the top's wiring |
+| `layout/` | the drawing: `arbtx915.py` (entry), one file a cell, `lyt.py` (primitives and the parts two leaves share), `gatenet.py` (the RF devices' gate networks), `merge_fingers.py` (the extracted netlists' fingers merged, the gate networks added), `top_wires.py` (the top's wiring between the leaves as the benches' loads, `make top-wires`) |
+| `benches/` | ngspice decks (`fn`, `fn_core`, `gain`, `iq`, `idle`, `sp`, `startup`, `loop`, and each leaf's own row); `benches/lib/` the board harness with its parts' tolerances, the bench circuit, the channel, the drive levels with the LO amplitude, and the top's wiring |
 | `arbtx915/` | the measurement package: raw files, coherent spectra, gain, compression, CIM3, drive search, terminal stress, S-parameters; `benches.py` the command benches (`comp`, `cim3`, `lo`, `stress`), `post.py` the decks' post-run figures; `model.py` the system model, `modelbench.py` its bench (block runs, the model, the transistor chain beside it) and the recorded sweeps (`p1db`, `gainf`); `runtable.py` the table of `make run`, `records.py` the records' collector |
 | `tests/` | tests of the measurements and of the model; `tests/faults/` the planted faults; `tests/cases/` the model's own parameter file for its tests |
 | `signoff/` | `arbtx915.limits.toml` (locked limits), `arbtx915.toml` (the configuration), one analog configuration a drawn cell (`mixer_iq`, `cascode`, `driver`, `bias`, `core`), `pending` (open items) |
-| `records/` | configurations for records outside CI (`crossed.toml`, `p1db.toml`, `corners5.toml`, `datasheet.toml`) and their results (`p1db/`, `corners5/`, `datasheet/`) |
+| `records/` | configurations for records outside CI (`crossed.toml`, `p1db.toml`, `corners5.toml`, `datasheet.toml`, `tolerance.toml`) and their results (`p1db/`, `corners5/`, `datasheet/`, `tolerance/`) |
 | `doc/` | `datasheet.rst`, `design_review.rst` (the reviews), `failures.rst` (design failures, cause and fix), `corners.rst` (crossed and five corners), `layout.rst` (the drawn core); generators: `results.py` (the table above), `datasheet.py` (the datasheet's table), `plots.py` (its plots), `layout_png.py` (the picture) |
 
 ## Open items
