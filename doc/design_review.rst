@@ -474,6 +474,32 @@ Smaller errors found in the same review, and what was done:
 - layout/driver.py took eight helpers from layout/cascode.py; they are in layout/lyt.py now,
   every drawing identical (XOR of every layer of every cell).
 
-Results of F11, CI_RUN:
+Results of F11, extracted, from the CI run of 9cb9923 on a clean clone (2026-12-21) unless a line
+names its own run:
 
-RESULTS_F11
+- The reference: 111 / 87 / 138 mV across RB at typical / slow_cold / fast_hot (76 / 55 / 99 mV
+  before); its share of M1's spread at slow_cold 5.3 % (8.4 % before), of which the mirror
+  MP1/MP2 takes 5.0 % (the datasheet's Bias section gives every contributor).
+- The stage currents' sigma over mean at slow_cold: M1 8.1 %, M3 6.9 %, M4 7.0 % (rows
+  idle_spread_m1, _m3, _m4, 200 samples), against 13.0, 10.0 and 11.7 % before (300 samples'
+  operating points, schematic, which the extraction does not change). The least M1 current of
+  300 samples at slow_cold is 0.674 mA against 0.483 mA before (idle bench, 2026-12-21).
+- The gain at slow_cold over 30 samples: mean 15.36 dB, sigma 0.44 dB, mean - 3 sigma 14.04 dB
+  (row gain_mismatch_slow_cold). With the old board L1 of 14 nH, in a copy before L1 was
+  retuned, the same row read 11.13 dB (mean 12.55 dB).
+- The idle current: 2.75 / 4.05 / 5.89 mA at slow_cold / typical / fast_hot (2.38 / 3.87 / 5.94
+  mA before), 4.68 mA at typical for mean + 3 sigma under mismatch; the bias block itself draws
+  0.25 mA at typical (about 0.15 mA before), most of it in the replicas MR1 and MR3.
+- With L1 at 13.2 nH (the band's edges, below) the gain reads 15.41 / 15.95 / 15.34 dB at
+  slow_cold / typical / fast_hot, against 11.58 / 16.61 / 18.76 dB before.
+- The bias cell grew from 116.6 x 132.2 to 153.7 x 132.2 um, the core from 0.224 to 0.234 mm2.
+
+Cases met outside the benches, and their rows:
+
+- The gain at the band's edges and with the board's parts at their tolerance: with L1 at 14 nH
+  the gain at 928 MHz at slow_cold read 9.6 dB and about 7 dB with L1 5 % high, and S22 at
+  fast_hot read -9.6 dB with L3 5 % low (doc/failures.rst). L1 is 13.2 nH now and L3 a 2 % part;
+  rows gain_902, gain_928 (every corner), gain_928_l1_high, gain_902_l1_low and S22 with each
+  board inductor at its tolerance (s22_*_tolerance): least gain 13.41 dB at the band's edges,
+  10.84 dB with L1 5 % off, worst S22 -11.46 dB with L3 2 % low. make tolerance records every
+  inductor at 2 and 5 % and their Q from 20 to 50 (the datasheet's Board parts).

@@ -21,8 +21,8 @@ cascode's top to the core's edge with a branch to the driver's input, vb4 crosse
 on TopMetal2.
 
 Areas (``CELL.area_um2`` of the drawn cells, ``signoff run`` of each cell's configuration; the
-bias and the core from the runs of signoff/bias.toml and signoff/core.toml on the redrawn bias
-cell of ed3b2ad, the other leaves from the CI runs of 2026-12-20, which agree):
+bias and the core from the CI run of 9cb9923 (2026-12-21), the other leaves from the CI runs of
+2026-12-20 and 2026-12-21, which agree):
 
 =========  =============  ===========
 cell       size (um)      area (um2)

@@ -51,25 +51,28 @@ def table(values_csv, run, rows):
             got.setdefault(r["row"], []).append(r)
     out = [BEGIN, "",
            "Figures from `%s`. Per corner: the figure, or the worst of the mismatch samples "
-           "where the row has them; the last column is the netlist as the sign-off run reports "
+           "where the row has them (a row with a statistic gives it: mean - 3 sigma against a "
+           "minimum, mean + 3 sigma against a maximum, or sigma over mean); the last column is the netlist as the sign-off run reports "
            "it (extracted: the four leaves' extracted netlists under the schematic top cell, "
            "with the drawn top's wiring as loads). Open rows stand in `signoff/pending`." % run,
            "",
            "| row | limit | unit | typical | slow_cold | fast_hot | netlist |",
            "|---|---|---|---|---|---|---|"]
     for name, spec in rows.items():
-        # A row with mismatch samples runs at typical alone; corners names its corners.
-        where = ("typical",) if "samples" in spec else spec.get("corners", CORNERS)
+        # A row with mismatch samples runs at typical unless corners names its corners.
+        where = spec.get("corners", ("typical",) if "samples" in spec else CORNERS)
         cells = {c: "not run" if c in where else "—" for c in CORNERS}
         nets = set()
         per_corner = {}
         for r in got.get(name, []):
-            corner = r["where"].split()[0]
+            # "slow_cold", "typical sample 3", "slow_cold, 3sigma of 30 samples"
+            corner = r["where"].split()[0].rstrip(",")
             if corner in cells:
                 per_corner.setdefault(corner, []).append(float(r["value"]))
                 nets.add(NETLISTS.get(r["netlist"], r["netlist"]))
         for corner, vals in per_corner.items():
-            # The worst of the mismatch samples: the highest against a maximum, else the lowest.
+            # The worst of the mismatch samples (or of a statistic's mean - 3 sigma and
+            # mean + 3 sigma): the highest against a maximum, else the lowest.
             cells[corner] = "%.4g" % (max(vals) if "max" in spec else min(vals))
         if name not in got:
             cells = {c: "not built" for c in CORNERS}
