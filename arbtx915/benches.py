@@ -339,12 +339,10 @@ def lo():
                         options=OPTIONS_LO)
     fr, X = spec["v(ant)"]
     w = _line(spec, "v(ant)", f_lo + f_bb)
-    # The drive stays fixed, so under mismatch the wanted line lands up to 1.8 dB off 0 dBm. The
-    # LO line moves far less with the drive, so it is referred to a 0 dBm carrier: in the worst
-    # sample that reads 0.3 dB under the LO line at the sample's own 0 dBm drive, where the
-    # ratio to its own wanted line read 1.1 dB under (design failures, the lo bench's carrier).
-    # That ratio is printed beside it. The LO line is not drive-free: 2 dB more drive moved it
-    # by 1.6 dB.
+    # The drive stays fixed, so under mismatch the wanted line lands up to 1.8 dB off 0 dBm.
+    # The LO line moves less with the drive (1.6 dB for 2 dB), so it is referred to a 0 dBm
+    # carrier: within 0.3 dB of a run at the sample's own 0 dBm drive, where the ratio to the
+    # sample's own wanted line (printed beside it) was up to 1.9 dB off.
     _say("lo_leak_dbc", measure.lo_leak_0dbm_dbc(fr, X, f_lo))
     _say("lo_leak_own_dbc", measure.lo_leak_dbc(fr, X, f_lo, f_bb))
     _say("wanted_dbm", spectrum.dbm(w))

@@ -119,9 +119,10 @@ def main(argv):
         ("Drive for 0 dBm output", "leg amplitude, open circuit", "mV", 1, ext,
          printed("cim3", "drive_a_v", 1000.0)),
         ("CIM3, 908 MHz", "0 dBm output", "dBc", 1, ext, row("cim3")),
-        ("LO leakage, 914 MHz", "0 dBm output, worst of 30 mismatch samples", "dBc", 1, ext,
-         row("lo_leakage")),
-        ("LO leakage, 914 MHz", "the typical 0 dBm drive, no mismatch", "dBc", 1,
+        ("LO leakage, 914 MHz", "LO line referred to a 0 dBm carrier, worst of 30 mismatch "
+         "samples", "dBc", 1, ext, row("lo_leakage")),
+        ("LO leakage, 914 MHz", "LO line referred to a 0 dBm carrier, the typical 0 dBm drive, "
+         "no mismatch", "dBc", 1,
          ext + ", lo bench", lo_nominal("lo_leak_dbc")),
         ("Image, 912 MHz", "the typical 0 dBm drive, no mismatch", "dBc", 1, ext + ", lo bench",
          lo_nominal("image_dbc")),
