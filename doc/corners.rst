@@ -42,9 +42,118 @@ sign-off configuration for ``signoff sim``.
      - 27 C
      - wcs
 
-The crossed-corner runs below were made on the netlists before the drawn gate networks and
-the stages' re-balance (doc/layout.rst, "Gate networks as drawn"); they have not been run again
-since, so their figures are those of the earlier design.
+The first run below is of the current design (the bias redrawn for mismatch, L1 13.2 nH); the
+two after it were made before the drawn gate networks and the stages' re-balance and are kept
+for the cases they found.
+
+Run of 2026-12-21 on commit 10f7885 (``make crossed JOBS=3``: the leaves' extracted netlists with
+merged fingers and their drawn gate networks under the schematic top with the drawn top's
+wiring). Every row of the sign-off configuration that these benches print was judged; the
+table gives the binding ones. No block stopped working and no row was missed except the idle
+current at ff_hot_low (below). The band-edge rows with L1 5 % low read 9.16 dB at ss_bcs (902
+MHz), the least of any case; the S22 rows with the board's parts at their tolerance read -11.33
+dB or better.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (limit)
+     - ss_hot_low
+     - ff_hot_low
+     - ff_cold_high
+     - ss_bcs
+     - ff_wcs
+   * - gain (>= 8 dB)
+     - 15.48
+     - 14.01
+     - 15.84
+     - 13.63
+     - 15.89
+   * - gain at 902 MHz (>= 8 dB)
+     - 14.66
+     - 12.02
+     - 13.94
+     - 11.67
+     - 16.23
+   * - gain at 928 MHz (>= 8 dB)
+     - 14.57
+     - 15.65
+     - 17.25
+     - 15.35
+     - 14.46
+   * - compression (<= 1 dB)
+     - -0.09
+     - -0.00
+     - -0.52
+     - -0.64
+     - -0.67
+   * - s22 (<= -10 dB)
+     - -13.5
+     - -12.6
+     - -12.6
+     - -12.4
+     - -13.7
+   * - stability_k (>= 1)
+     - 3.7
+     - 4.4
+     - 4.2
+     - 4.5
+     - 3.5
+   * - stability_delta (<= 1)
+     - 0.978
+     - 0.975
+     - 0.974
+     - 0.974
+     - 0.978
+   * - startup (>= 0.95)
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+     - 1.00
+   * - vlob_phase_margin (>= 45 deg)
+     - 73.0
+     - 72.8
+     - 75.0
+     - 72.8
+     - 74.6
+   * - stress_lv (<= 1.32 V)
+     - 1.220
+     - 1.130
+     - 1.224
+     - 1.278
+     - 1.151
+   * - stress_hv (<= 3 V)
+     - 2.09
+     - 2.15
+     - 2.76
+     - 2.40
+     - 2.34
+   * - spur (<= -40 dBc)
+     - -71.4
+     - -81.2
+     - -79.1
+     - -85.1
+     - -72.3
+   * - harmonics h2 / h3 (dBc, stretch <= -20)
+     - -43.8 / -44.5
+     - -43.7 / -44.3
+     - -43.9 / -44.3
+     - -43.9 / -44.2
+     - -43.8 / -44.5
+   * - idle current (mA; the row binds typical only)
+     - 3.91
+     - 5.31
+     - 4.28
+     - 4.62
+     - 3.66
+   * - M1's least V_DS at the large drive (V)
+     - 0.185
+     - 0.275
+     - 0.475
+     - 0.251
+     - 0.391
+
 
 Command (``make crossed``)::
 
@@ -242,8 +351,8 @@ which mended it (below).
 What failed
 -----------
 
-No block stopped working and no binding row was missed at a crossed corner, in either run. One
-bench stopped, and two figures fall outside what the locked corners show:
+No block stopped working and no binding row was missed at a crossed corner, in any of the three
+runs. One bench stopped, and two figures fall outside what the locked corners show:
 
 - The stress bench at ff_hot_low (extracted leaves): "timestep too small" 0.3 ps into its
   power-up, in the supply's bond wire. The power-up started with uic from all nodes at 0 V while
@@ -254,9 +363,10 @@ bench stopped, and two figures fall outside what the locked corners show:
   the rows stress_lv_ff_low_supply and stress_hv_ff_low_supply of the sign-off configuration
   (the fast_hot corner at 1.08 V).
 
-- Idle current: 5.98 (6.04 extracted) mA at ff_hot_low and 5.11 (5.13) mA at ss_bcs, over the
-  5 mA of the quiescent row,
-  which the specification binds at typical alone (4.52 mA there). The constant-gm bias makes the
+- Idle current: 5.31 mA at ff_hot_low on the current design (5.98, 6.04 extracted, before the
+  bias was redrawn), and 5.11 (5.13) mA at ss_bcs before (4.62 mA now), over the 5 mA of the
+  quiescent row,
+  which the specification binds at typical alone (4.05 mA there now, 4.52 mA then). The constant-gm bias makes the
   stage currents follow T/R; with bcs passives (low rppd) and a hot die both push the same way.
   It is printed at every locked corner by the stretch row quiescent_corners (first-cut review F5)
   and stated in the datasheet; listed in signoff/pending.
