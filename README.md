@@ -94,7 +94,10 @@ slow_cold keeps 14.0 dB at mean - 3 sigma of 30 samples, and the datasheet's Bia
 each device's share of the stage currents' spread. The full list of open items is
 `signoff/pending`; the reviews' cases and the runs that cover them are in
 `doc/design_review.rst`, the crossed and five-corner runs in `doc/corners.rst`, the datasheet's
-characteristics, the bias and the board's parts in `doc/datasheet.rst`. CI_TIME_TEXT
+characteristics, the bias and the board's parts in `doc/datasheet.rst`. The CI run behind the table (`make test` on a clean clone
+of 9cb9923, every configuration in `signoff/` run whole, the planted faults included) took
+1641 s on 8 cores and 113.4 CPU-minutes (user and system time of all its processes, as
+`.ci/run` prints them), with three records running beside it; the budget is 150.
 
 ## The drawn core
 
