@@ -179,6 +179,14 @@ tolerance: $(RECORD_DEPS)
 	  $(SIM_JOBS) --out build/tolerance; \
 	  s=$$?; $(PYTHON) -m arbtx915.records tolerance build/tolerance records/tolerance || s=1; exit $$s
 
+# CIM3 and compression under mismatch (records/mismatch.toml), ten samples at each row's worst
+# corner, into records/mismatch/.
+.PHONY: mismatch
+mismatch: $(RECORD_DEPS)
+	@set +e; export RECORD_COMMIT="$(RECORD_COMMIT)"; signoff sim records/mismatch.toml cim3 comp \
+	  $(SIM_JOBS) --out build/mismatch; \
+	  s=$$?; $(PYTHON) -m arbtx915.records mismatch build/mismatch records/mismatch || s=1; exit $$s
+
 # Crossed corners (process, supply, temperature and the passives apart), outside CI.
 CROSSED := ss_hot_low,ff_hot_low,ff_cold_high,ss_bcs,ff_wcs
 crossed:

@@ -1,10 +1,12 @@
 """Collects the runs of the recorded sweeps (make p1db, make corners5, make datasheet, make
-tolerance) into records/, the small files that the datasheet and its plots are made from.
+tolerance, make mismatch) into records/, the small files that the datasheet and its plots are
+made from.
 
     python3 -m arbtx915.records p1db OUT DEST          OUT: the signoff sim folder
     python3 -m arbtx915.records datasheet OUT DEST
     python3 -m arbtx915.records corners5 OUT CI_VALUES DEST
     python3 -m arbtx915.records tolerance OUT DEST
+    python3 -m arbtx915.records mismatch OUT DEST
 
 Every file written starts with '#' lines naming its generator, the command and the commit the
 run was made on; a bench that failed at a corner is recorded as a failure with its message,
@@ -232,6 +234,31 @@ def tolerance(out, dest, command):
     return rows
 
 
+def mismatch(out, dest, command):
+    """The rows of records/mismatch.toml (named mismatch_*) from the run's values.csv: each
+    sample's figure and the rows' statistics, in one table of row, where, value, unit. A row
+    with no value in the run is an error."""
+    path = os.path.join(out, "spec", "values.csv")
+    if not os.path.isfile(path):
+        raise RecordError("%s is missing" % path)
+    with open(path, newline="") as f:
+        rows = [(r["row"], r["where"], r["value"], r["unit"]) for r in csv.DictReader(f)
+                if r["row"].startswith("mismatch_")]
+    names = {r[0] for r in rows}
+    for want in ("mismatch_cim3", "mismatch_compression"):
+        if want not in names:
+            raise RecordError("%s has no value of %s" % (path, want))
+    os.makedirs(dest, exist_ok=True)
+    with open(os.path.join(dest, "mismatch.csv"), "w", newline="") as f:
+        f.write("\n".join(header("CIM3 and compression under mismatch (records/mismatch.toml)",
+                                 command)) + "\n")
+        w = csv.writer(f)
+        w.writerow(["row", "where", "value", "unit"])
+        for r in rows:
+            w.writerow(r)
+    return rows
+
+
 def main(argv):
     try:
         if len(argv) == 4 and argv[1] == "p1db":
@@ -244,6 +271,8 @@ def main(argv):
             corners5(argv[2], argv[3], argv[4], "make corners5")
         elif len(argv) == 4 and argv[1] == "tolerance":
             tolerance(argv[2], argv[3], "make tolerance")
+        elif len(argv) == 4 and argv[1] == "mismatch":
+            mismatch(argv[2], argv[3], "make mismatch")
         else:
             raise SystemExit(__doc__)
     except (RecordError, OSError, KeyError, ValueError) as e:

@@ -47,3 +47,37 @@ def test_write_between_replaces_only_between_markers(tmp_path):
     (tmp_path / "e.rst").write_text("no markers\n")
     with pytest.raises(records.RecordError, match="no markers"):
         records.write_between(str(tmp_path / "e.rst"), ".. begin", ".. end", ["x"])
+
+
+def _values(tmp_path, rows):
+    spec = tmp_path / "out" / "spec"
+    spec.mkdir(parents=True)
+    with open(spec / "values.csv", "w") as f:
+        f.write("row,where,value,unit,netlist\n")
+        for r in rows:
+            f.write(",".join(r) + ",configured\n")
+    return tmp_path / "out"
+
+
+def test_mismatch_keeps_its_rows_in_order(tmp_path, monkeypatch):
+    monkeypatch.setenv("RECORD_COMMIT", "abc1234")
+    out = _values(tmp_path, [
+        ("cim3", "slow_cold", "-46.9", "dBc"),
+        ("mismatch_cim3", "slow_cold sample 2", "-47.5", "dBc"),
+        ("mismatch_cim3", "slow_cold sample 1", "-46.4", "dBc"),
+        ("mismatch_compression", '"typical, 3sigma of 10 samples"', "0.128", "dB")])
+    rows = records.mismatch(str(out), str(tmp_path / "dest"), "make mismatch")
+    assert [r[0] for r in rows] == ["mismatch_cim3", "mismatch_cim3", "mismatch_compression"]
+    assert rows[1][1:3] == ("slow_cold sample 1", "-46.4")
+    text = (tmp_path / "dest" / "mismatch.csv").read_text()
+    assert text.startswith("# CIM3 and compression under mismatch")
+    assert "on commit abc1234" in text
+    assert "cim3,slow_cold,-46.9" not in text
+
+
+def test_mismatch_refuses_a_missing_row(tmp_path):
+    out = _values(tmp_path, [("mismatch_cim3", "slow_cold sample 1", "-46.4", "dBc")])
+    with pytest.raises(records.RecordError):
+        records.mismatch(str(out), str(tmp_path / "dest"), "make mismatch")
+    with pytest.raises(records.RecordError):
+        records.mismatch(str(tmp_path / "nothing"), str(tmp_path / "dest"), "make mismatch")
