@@ -235,9 +235,9 @@ def tolerance(out, dest, command):
 
 
 def mismatch(out, dest, command):
-    """The rows of records/mismatch.toml (named mismatch_*) from the run's values.csv: each
-    sample's figure and the rows' statistics, in one table of row, where, value, unit. A row
-    with no value in the run is an error."""
+    """The rows of records/mismatch.toml (named mismatch_*) from the run's values.csv, where
+    signoff writes each row's statistic (mean - 3 sigma and mean + 3 sigma), in one table of
+    row, where, value, unit. A row with no value in the run is an error."""
     path = os.path.join(out, "spec", "values.csv")
     if not os.path.isfile(path):
         raise RecordError("%s is missing" % path)
