@@ -494,6 +494,13 @@ names its own run:
   slow_cold / typical / fast_hot, against 11.58 / 16.61 / 18.76 dB before.
 - The bias cell grew from 116.6 x 132.2 to 153.7 x 132.2 um, the core from 0.224 to 0.234 mm2.
 
+The other binding rows under mismatch: S22 reads -12.50 dB at mean + 3 sigma at fast_hot and K
+at least 3.57 in every sample (rows s22_mismatch and stability_k_mismatch, 30 samples of the sp
+bench at fast_hot and slow_cold, CI run of 321ee33); CIM3 at slow_cold reads -45.5 dBc and the compression at
+typical +0.13 dB at mean + 3 sigma of ten samples each (make mismatch on ecd8819,
+``records/mismatch/``, outside CI for their drive searches). The LO leakage and the function are
+the locked mismatch rows.
+
 Cases met outside the benches, and their rows:
 
 - The gain at the band's edges and with the board's parts at their tolerance: with L1 at 14 nH
