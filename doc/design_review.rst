@@ -499,7 +499,10 @@ at least 3.57 in every sample (rows s22_mismatch and stability_k_mismatch, 30 sa
 bench at fast_hot and slow_cold, CI run of 321ee33); CIM3 at slow_cold reads -45.5 dBc and the compression at
 typical +0.13 dB at mean + 3 sigma of ten samples each (make mismatch on ecd8819,
 ``records/mismatch/``, outside CI for their drive searches). The LO leakage and the function are
-the locked mismatch rows.
+the locked mismatch rows. Not held yet: the sg13_lv stress at slow_cold, where one of ten
+samples reads 1.3224 V against 1.32 V (a mixer switch's gate to bulk, vlob plus the LO swing;
+vlob spreads with a sigma of 11.6 mV from its one-finger switch replica), listed in
+signoff/pending with the LO amplitude range that the operating envelope states.
 
 Cases met outside the benches, and their rows:
 
