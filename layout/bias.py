@@ -29,7 +29,7 @@ P_BOT = 32.6         # PMOS Activ bottoms (bottom aligned: gate straps face the 
 VDD_Y = 44.0         # vdd rail, Metal1 y 44..45, on its ntap1 strips
 CAP_T = 51.0         # bottom edge of the top caps
 CAP_B = -8.0         # top edge of the bottom caps
-RAIL_W = 1.0         # rail width: 0.14 mA in all, 1 um of Metal1 carries 1 mA
+RAIL_W = 1.0         # rail width: 0.25 mA in all, 1 um of Metal1 carries 1 mA
 PORTS = ("bbcm", "vb1", "vb3", "vb4", "vlob")
 
 
