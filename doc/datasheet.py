@@ -130,7 +130,8 @@ def main(argv):
          row("harmonic2")),
         ("3rd harmonic at the antenna", "compression row's drive, no filter", "dBc", 1, ext,
          row("harmonic3")),
-        ("Largest spur, 0.1–5 GHz", "compression row's drive, baseband at DC", "dBc", 1, ext,
+        ("Largest spur, 0.1–5 GHz", "compression row's drive, baseband at DC, the LO's "
+         "harmonics excluded", "dBc", 1, ext,
          row("spur")),
         ("Output reflection S22", "902–928 MHz, worst", "dB", 1, ext, row("s22")),
         ("Rollett K, least", "0.1–5 GHz", "", 2, ext, row("stability_k", min)),
@@ -174,7 +175,10 @@ def main(argv):
            "Figures from ``%s`` unless the source says ``make p1db`` (%s) or lo bench "
            "(its nominal sample, ``%s``). Minimum and "
            "maximum are over the three sign-off corners (typical; slow_cold: ss, 1.08 V, "
-           "−40 °C, wcs passives; fast_hot: ff, 1.32 V, 85 °C, bcs passives); where a figure "
+           "−40 °C, wcs passives; fast_hot: ff, 1.32 V, 85 °C, bcs passives), not over every "
+           "crossing of the supply and temperature ranges: at 1.08 V and 85 °C the output "
+           "P1dB falls under the specification's +2 dBm with slow devices and lies near it "
+           "with fast ones. Where a figure "
            "exists at typical alone, it stands in the typical column. Source: extracted, the "
            "transistors with the drawn leaves' extracted netlists; model, the Python system "
            "model built from block runs on those netlists." % (run, p1db_run, lo_run), "",

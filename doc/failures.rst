@@ -325,3 +325,39 @@ Failures met under mismatch, at the band's edges and in the benches (2026-12-21)
        slow_cold. M1 and MR1 each carry that term whatever their width.
      - Kept at four fingers: more fingers cost mirror current and width for what is left of
        the V_T term. The share is stated in the datasheet's Bias section.
+
+Failures met outside the benches' conditions (extracted core on the board harness, exploration
+decks, not committed):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the LO and full-scale baseband running while the supply ramps up from 0 V, a mixer
+       switch reaches 1.339 V gate to vss at ss, 1.32 V, -40 C, wcs passives (1 µs ramp;
+       1.338 V at 0.3 µs, 1.336 V at 0.1 µs), and 1.330 V at ff, 1.32 V, -40 C (0.1 µs ramp),
+       against 1.32 V.
+     - vlob overshoots as the bias starts, and the LO swing sits on top of it at the switch
+       gates.
+     - Not mended: the IP has no enable. The datasheet's Pins table asks for the LO off until
+       the bias has settled and then a rise over at least 20 ns, as the benches drive it, with
+       which the same cases hold the limit at every corner.
+   * - With the LO at 0.385 V a leg (10 % over 0.35 V) and steady full-scale drive, a mixer
+       switch reads 1.338 V gate to bulk at ss, 1.32 V, -40 C, wcs passives, and 1.314 V at
+       slow_cold (1.304 and 1.280 V at 0.35 V).
+     - The switch gates sit at vlob and the LO swing adds to it, which leaves the LO's amplitude
+       about 16 mV of room.
+     - Not mended: the datasheet gives 0.35 V as the LO's largest level. A wider range needs
+       a lower vlob, a design change.
+   * - Output P1dB under +2 dBm at 1.08 V and 85 C: with ss devices and wcs passives the drive
+       for +3 dBm of linear output gives 1.90 dBm, 1.10 dB compressed (ff, bcs: 2.01 dBm, 0.99
+       dB).
+     - No sign-off corner holds the low supply and the heat together (slow_cold is 1.08 V at
+       -40 C, fast_hot 1.32 V at 85 C). The P1dB record runs at those corners alone, and the
+       compression row asks for 0 dBm of linear output at the slow and fast corners, where it
+       holds.
+     - Not mended: the datasheet says its minimum and maximum hold over the three sign-off
+       corners only, and the case stands in the list of open items.

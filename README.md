@@ -183,6 +183,8 @@ at every corner (5.9 mA at fast_hot; two attempts on the bias resistor met it on
 for 2.5 dB of gain and were not taken), and the stress on a mixer switch in the state where the
 bias has not started (three attempts; the best, 1.09 V against 1.32 V on the schematic, is not
 drawn yet), and the sg13_lv stress under mismatch at slow_cold (1.3224 V in one of ten samples,
-from the spread of the mixer switches' gate bias). It also lists what is not built yet: CIM3 and
+from the spread of the mixer switches' gate bias), and the output P1dB at 1.08 V and 85 C with
+slow devices, under +2 dBm at a crossing of the supply and temperature ranges that no sign-off
+corner holds. It also lists what is not built yet: CIM3 and
 compression at the band's edges and with the board's tolerance, the load range, the pins with
 their ESD protection, and the modes. CI prints it on every run.
