@@ -99,7 +99,10 @@ each device's share of the stage currents' spread. The full list of open items i
 characteristics, the bias and the board's parts in `doc/datasheet.rst`. The CI run behind the table (`make test` on a clean clone
 of 321ee33, every configuration in `signoff/` run whole, the planted faults included) took
 948 s on 8 cores and 101.7 CPU-minutes (user and system time of all its processes, as
-`.ci/run` prints them) with nothing beside it; the budget is 150.
+`.ci/run` prints them) with nothing beside it; the budget is 150. A later CI run on a clean
+clone of d05fb0e, whose figures came out the same as the table's, took 2222 s on 8 cores and
+234.9 CPU-minutes with nothing beside it, over the 180 at most, so the budget stands in
+`signoff/pending` again (ci_cpu_budget).
 
 ## The drawn core
 
