@@ -513,6 +513,6 @@ Cases met outside the benches, and their rows:
   board inductor at its tolerance (s22_*_tolerance): least gain 13.41 dB at the band's edges,
   10.84 dB with L1 5 % off, worst S22 -11.46 dB with L3 2 % low. make tolerance records every
   inductor at 2 and 5 % and their Q from 20 to 50 (the datasheet's Board parts).
-- The LO's turn-on, its largest amplitude and the output P1dB at 1.08 V and 85 C lie outside
-  the benches' conditions (Design failures, last table). The datasheet states each, in its Pins
-  table and above its table of characteristics. No row covers them yet.
+- The LO's turn-on, its largest amplitude and the P1dB at 1.08 V, 85 C lie outside the
+  benches' conditions (Design failures, last table). The datasheet's Pins table and the line
+  above its table state them. No row covers them yet.
