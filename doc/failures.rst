@@ -337,8 +337,8 @@ decks, not committed):
      - Cause
      - Fix
    * - With the LO and full-scale baseband running while the supply ramps up from 0 V, a mixer
-       switch reaches 1.339 V gate to vss at ss, 1.32 V, -40 C, wcs passives (1 µs ramp;
-       1.338 V at 0.3 µs, 1.336 V at 0.1 µs), and 1.330 V at ff, 1.32 V, -40 C (0.1 µs ramp),
+       switch reaches 1.339 V gate to vss at ss, 1.32 V, -40 C, wcs passives (1 us ramp;
+       1.338 V at 0.3 us, 1.336 V at 0.1 us), and 1.330 V at ff, 1.32 V, -40 C (0.1 us ramp),
        against 1.32 V.
      - vlob overshoots as the bias starts, and the LO swing sits on top of it at the switch
        gates.
@@ -355,9 +355,8 @@ decks, not committed):
    * - Output P1dB under +2 dBm at 1.08 V and 85 C: with ss devices and wcs passives the drive
        for +3 dBm of linear output gives 1.90 dBm, 1.10 dB compressed (ff, bcs: 2.01 dBm, 0.99
        dB).
-     - No sign-off corner holds the low supply and the heat together (slow_cold is 1.08 V at
-       -40 C, fast_hot 1.32 V at 85 C). The P1dB record runs at those corners alone, and the
-       compression row asks for 0 dBm of linear output at the slow and fast corners, where it
-       holds.
+     - Not isolated in a run. It went unseen because no sign-off corner holds the low supply
+       and the heat together (slow_cold is 1.08 V at -40 C, fast_hot 1.32 V at 85 C), and the
+       P1dB record and the compression rows run at those corners alone.
      - Not mended: the datasheet says its minimum and maximum hold over the three sign-off
        corners only, and the case stands in the list of open items.
