@@ -231,6 +231,14 @@ Failures met while drawing and extracting the core (2026-12-20):
        mismatch sample the leakage from the sample's own imbalance is still settling at 250 ns.
      - T_SETTLE_LO stays 300 ns. The bench was made cheaper by its step ceiling and reltol
        instead (12 ps and 5e-4, 59.2 against 87.4 CPU-minutes for the 30 samples).
+   * - The driver broke two of the kit's rules that the kit's KLayout deck passed: LU.b (the
+       middle 13 um of M3's N+ diffusion over 20 um from a substrate tie) and M5.f (a Metal5 tab
+       0.55 um from XCD's bottom plate along 18 um, against 0.6 um).
+     - Ties only at the ends of M3's 50 um of diffusion; the deck passes a diffusion that a tie
+       reaches in part. The tab's end held its via stacks' TopMetal1 pads, which can come no
+       closer to XCB4's top plate (TM1.b).
+     - A third tie along the driver's bottom edge (every part of M3 within 14.1 um of a tie);
+       the tab ends 0.7 um off the plate, with bare TopVia1 cuts in the TopMetal1 run.
 
 Failures met while drawing the gate networks and re-balancing the stages (2026-12-20):
 

@@ -61,7 +61,8 @@ What is matched, and how
   device; the vlob buffer's input pair MA1/MA2 as one ABBA device.
 - Stages: M1 (48 fingers of 5 um) under M2 (50 fingers of 10 um) sharing the d1 bus; M4 as two
   60-finger halves mirrored about one lout bus, its n-well tied to ld2 by ntap1s under one NWell
-  box.
+  box; M3's 50 um of diffusion between two ptap1 strips with a third along the driver's bottom
+  edge, every part of it within 14.1 um of a substrate tie (LU.b: 20 um).
 
 The simulated netlist: the extraction with its fingers merged
 -------------------------------------------------------------

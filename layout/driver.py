@@ -112,6 +112,12 @@ def draw(ly):
     pl, pr = x3 - 2.3, x3 + w3 + 1.5
     lyt.ptap(ly, top, pl, 5.3, 0.78, 9.7)               # starts over M3's g3 strap exit
     lyt.ptap(ly, top, pr, 0.3, 0.78, 14.7)
+    # A third tie along the bottom edge under the g3 plate, its Metal1 0.33 um below the plate
+    # and joined to the right tie's: M3's diffusion is 50 um wide, so the end ties alone leave
+    # its middle 13 um more than 20 um from a tie (LU.b); this one is 14.1 um from M3's far edge.
+    lyt.ptap(ly, top, x3, 0.03, pr - 0.3 - x3, 0.78)
+    lyt.box(top, "Metal1", pr - 1.0, 0.17, pr + 0.64, 0.67)
+    lyt.box(top, "pSD", pr - 0.5, 0.27, pr + 0.1, 0.84)  # one implant with the right tie's (pSD.b)
     for xx in (pl, pr):
         for yy in (7.0, 10.5, 13.5):
             lyt.place(top, via("Metal1", "Metal4", 2, 2), xx + 0.39, yy)
@@ -222,9 +228,13 @@ def draw(ly):
         lyt.box(top, "TopMetal1", p[2] - 2.5, yt + 10.0, q[0] + 2.5, yt + 48.0)   # top plates
         lyt.box(top, "Metal5", p[2], yt + 10.0, q[0], yt + 48.0)                  # bottom
     # vdd: XCB4's bottom plates to XCD's top plates through Metal5-TopMetal1 stacks.
-    lyt.box(top, "Metal5", b4b[2], yt + 20.0, b4b[2] + 2.85, yt + 38.0)
-    for yy in range(22, 38, 3):                     # TopMetal1 1.64 um off XCB4's top plate
-        lyt.place(top, via("Metal5", "TopMetal1"), b4b[2] + 2.5, yt + yy)
+    # The Metal5 tab ends 0.7 um off XCD_a's bottom plate (M5.f: 0.6 um beside a plate over
+    # 10 um wide along a run over 10 um). Bare TopVia1 cuts, 0.14 um inside the tab's end and
+    # 0.46 um inside the TopMetal1 run: the kit's via_stack pad would reach past the run's
+    # edge, which keeps 1.64 um off XCB4's top plate (TM1.b).
+    lyt.box(top, "Metal5", b4b[2], yt + 20.0, b4b[2] + 2.7, yt + 38.0)
+    for yy in range(22, 38, 3):
+        lyt.box(top, "TopVia1", b4b[2] + 2.14, yt + yy - 0.21, b4b[2] + 2.56, yt + yy + 0.21)
     lyt.box(top, "TopMetal1", b4b[2] + 1.68, yt + 20.5, cda[0] + 2.5, yt + 38.5)
     lyt.box(top, "TopMetal1", cdb[2] - 2.5, yt + 25.0, cdb[2] + 2.0, yt + 33.0)
     lyt.label(top, "TopMetal1", cdb[2] + 1.8, yt + 29.0, "vdd")

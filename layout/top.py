@@ -435,8 +435,9 @@ def draw(ly):
         xl = stub(top, p, 0.0, *((xc_ - 12.5, xc_ + 12.5) if x2 - x1 > 25.0 else (None, None)))
         edge_label(metal, xl, 0.5, net)
     # vss: Metal1 down to the vss rail, widened to 2 um under the leaf
+    # (at the label: the port's Metal1 also holds the tie strip along the driver's bottom edge)
     p = drv.port("vss", "B")
-    xv = (p["box"][0] + p["box"][2]) / 2
+    xv = p["at"]
     stub(top, p, YB - 1.0)
     box(top, "Metal1", xv - 1.0, VSS_RAIL[0], xv + 1.0, YB - 1.0)
     tower(top, xv - 1.0, VSS_RAIL[0], xv + 1.0, VSS_RAIL[1], "Metal1", "TopMetal2")
