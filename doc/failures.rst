@@ -233,12 +233,18 @@ Failures met while drawing and extracting the core (2026-12-20):
        instead (12 ps and 5e-4, 59.2 against 87.4 CPU-minutes for the 30 samples).
    * - The driver broke two of the kit's rules that the kit's KLayout deck passed: LU.b (the
        middle 13 um of M3's N+ diffusion over 20 um from a substrate tie) and M5.f (a Metal5 tab
-       0.55 um from XCD's bottom plate along 18 um, against 0.6 um).
+       0.55 um from XCD's bottom plate along 18 um, against 0.6 um). Figures in this row and the
+       next are the drawing's geometry (c29a314 and a7f0079), not simulations.
      - Ties only at the ends of M3's 50 um of diffusion; the deck passes a diffusion that a tie
        reaches in part. The tab's end held its via stacks' TopMetal1 pads, which can come no
        closer to XCB4's top plate (TM1.b).
      - A third tie along the driver's bottom edge (every part of M3 within 14.1 um of a tie);
        the tab ends 0.7 um off the plate, with bare TopVia1 cuts in the TopMetal1 run.
+   * - LVS of the core: vss shorted to ls2 once the driver's bottom tie was joined to its vss
+       port.
+     - The top placed its vss column at the centre of the port's Metal1, which the tie stretched
+       across M3's 50 um, so the column's tower crossed the ls2 stub.
+     - The column stands at the port's label, where it stood before.
 
 Failures met while drawing the gate networks and re-balancing the stages (2026-12-20):
 

@@ -227,7 +227,7 @@ def draw(ly):
     for p, q in ((b4a, b4b), (cda, cdb)):
         lyt.box(top, "TopMetal1", p[2] - 2.5, yt + 10.0, q[0] + 2.5, yt + 48.0)   # top plates
         lyt.box(top, "Metal5", p[2], yt + 10.0, q[0], yt + 48.0)                  # bottom
-    # vdd: XCB4's bottom plates to XCD's top plates through Metal5-TopMetal1 stacks.
+    # vdd: XCB4's bottom plates to XCD's top plates through a Metal5 tab and TopVia1 cuts.
     # The Metal5 tab ends 0.7 um off XCD_a's bottom plate (M5.f: 0.6 um beside a plate over
     # 10 um wide along a run over 10 um). Bare TopVia1 cuts, 0.14 um inside the tab's end and
     # 0.46 um inside the TopMetal1 run: the kit's via_stack pad would reach past the run's
